@@ -1,0 +1,84 @@
+"""dhs_endtap: the guard-ringed end/tap slice, 2 X wide (column budget, D5).
+
+Generator: `python3 cells/dhs_endtap/dhs_endtap.py OUT.gds`. Besides the slice's three tap bands,
+it draws a vertical ptap column from each VSS band towards the NWell and an ntap column through the
+NWell, each with contacts under a Metal1 column, so that at the bank's ends the bands close into
+rings. A Metal2 spine joins the two VSS stacks, so VSS is one metal net inside the cell.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from dhs.slice import Slice          # noqa: E402
+from dhs.tech import um              # noqa: E402
+
+NAME = "dhs_endtap"
+COLUMNS = 2
+COLUMN_ACTIV_UM = 0.30     # tap column Activ width: Cont 0.16 + 2 x Cnt.c 0.07
+
+
+def build():
+    s = Slice(NAME, COLUMNS)
+    t, b = s.tech, s.b
+    s.bands([("tap_boundary", {"end": "left"}), ("tap_boundary", {"end": "right"})])
+    s.rails()
+    s.straps()
+    s.vdd_stack(0)
+    s.vss_stack(1)
+
+    # Tap columns, centred on the cell (x = 1 X), where no band contact is within Cnt.b.
+    cx = s.x
+    half = um(COLUMN_ACTIV_UM) // 2
+    cnt, cnt_b, cnt_c = t.rule_dbu("Cnt.a"), t.rule_dbu("Cnt.b"), t.rule_dbu("Cnt.c")
+    cap = t.rule_dbu("M1.c1")
+    pitch = cnt + cnt_b
+    nwell = um(s.t.nwell_edge)
+    ptap_cont_top = t.rule_dbu("Act.b") // 2 + cnt_c + cnt   # the ptap band's contacts end here (primitives)
+    ntap_cont_lo = s.mid - cnt // 2               # the ntap band's contacts start here
+
+    def activ(y0, y1, implant):
+        b.rect("Activ.drawing", cx - half, y0, cx + half, y1)
+        if implant:  # pSD.c1 beyond the Activ, except at the slice edge where the band's pSD is
+            enc = t.rule_dbu("pSD.c1")
+            b.rect("pSD.drawing", cx - half - enc, max(0, y0 - enc), cx + half + enc,
+                   min(s.height, y1 + enc))
+
+    def fit(lo, hi):
+        """Contacts' lower edges: as many as fit from lo up to hi at Cnt.a + Cnt.b pitch."""
+        return [lo + i * pitch for i in range((hi - lo - cnt) // pitch + 1)]
+
+    def contacts(ys, rail_edge):
+        """Contacts at ys and their mirror images about the middle, each set under a Metal1
+        column that runs on to the rail edge given (the lower set's; the upper's is mirrored)."""
+        for group, edge in ((ys, rail_edge), (sorted(s.height - y - cnt for y in ys), s.height - rail_edge)):
+            for y in group:
+                b.rect("Cont.drawing", cx - cnt // 2, y, cx + cnt // 2, y + cnt)
+            lo, hi = min(group[0] - cap, edge), max(group[-1] + cnt + cap, edge)
+            b.rect("Metal1.drawing", cx - half, lo, cx + half, hi)
+
+    # ptap columns: from each VSS band up to NW.f short of the NWell, the upper one mirrored
+    top = nwell - t.rule_dbu("NW.f")
+    band = t.rule_dbu("Act.b") // 2                          # the ptap bands' Activ starts here
+    activ(band, top, implant=True)
+    activ(s.height - top, s.height - band, implant=True)
+    contacts(fit(ptap_cont_top + cnt_b, top - cnt_c), um(s.t.vss_rail))
+    # ntap column: inside the NWell by NW.e; contacts Cnt.b clear of the ntap band's contacts
+    lo = nwell + t.rule_dbu("NW.e")
+    activ(lo, s.height - lo, implant=False)
+    contacts(fit(lo + cnt_c, ntap_cont_lo - cnt_b), s.mid - um(s.t.vdd_rail) // 2)
+    return s.finish()
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(f"usage: {argv[0]} OUT.gds")
+    out = Path(argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().write(str(out))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
