@@ -1,0 +1,42 @@
+# dataholdslice: `make` builds the library's layouts and LEF under build/; `make test` runs the
+# tests and the sign-off. Both install the Python packages the project imports first.
+PYTHON ?= python3
+CELLS  := dhs_endtap
+GDS    := $(CELLS:%=build/gds/%.gds)
+LEF    := $(CELLS:%=build/lef/%.lef)
+FRAMEWORK := $(wildcard dhs/*.py) tech/sg13g2.yaml
+STAGE  := bash .ci/stage
+
+.PHONY: all deps gds lef publish test unit signoff clean
+all: deps gds lef
+
+deps: build/.deps
+build/.deps: requirements.txt
+	$(PYTHON) -c "import klayout.db, yaml, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
+gds: deps $(GDS)
+lef: deps $(LEF)
+
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.py $(FRAMEWORK)
+	$(PYTHON) cells/$*/$*.py $@
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl dhs/lef.py
+	$(PYTHON) -m dhs.lef $< cells/$*/$*.cdl $@
+
+# Refresh the committed views from the build; signoff's `rebuilt` check compares them.
+publish: lef
+	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
+
+unit: deps
+	$(STAGE) unit-tests $(PYTHON) -m pytest -q tests
+
+signoff: deps
+	$(STAGE) build-views $(MAKE) --no-print-directory all
+	$(STAGE) signoff-dhs signoff run signoff/dhs.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+"""Bench endtap: the DC supply current of dhs_endtap, which has no logic or arcs.
+
+signoff runs this as a command bench from the project's root, once per corner, with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. It prints one figure:
+    supply_leak_nA = current from VDD through the cell to VSS, VDD at the corner's supply, VSS at 0.
+The tool's header brings the models, .temp and .param vdd; our .spiceinit, written into the run
+folder, brings the OSDI models (ngspice reads it in place of the tool's, so nothing loads twice).
+Any missing input, ngspice error or unread output line exits 1 and prints no figure.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dhs.spice import SpiceError, run  # noqa: E402
+
+CELL = "dhs_endtap"
+_LEAK = re.compile(r"^leak_na\s*=\s*(\S+)\s*$", re.I | re.M)  # ngspice's print writes the name in lower case
+
+
+def _env(name: str) -> str:
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SpiceError(f"{name} is not set")
+    return value
+
+
+def _file(name: str) -> Path:
+    path = Path(_env(name))
+    if not path.is_file():
+        raise SpiceError(f"{name}: no file {path}")
+    return path.resolve()
+
+
+def measure() -> float:
+    folder, header, netlist = _env("SIGNOFF_DIR"), _file("SIGNOFF_HEADER"), _file("SIGNOFF_NETLIST")
+    vdd = float(_env("SIGNOFF_VDD"))
+    # i(Vdd) is the current into the source's + node from outside, so leakage out of VDD is -i(Vdd).
+    deck = f"""* {CELL} supply leakage at {os.environ.get('SIGNOFF_CORNER', '?')}, VDD = {vdd} V
+.include "{header}"
+.include "{netlist}"
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xdut vdd vss {CELL}
+.control
+op
+let leak_nA = -i(vdd) * 1e9
+print leak_nA
+.endc
+.end
+"""
+    return figure(run(folder, deck, "endtap"))
+
+
+def figure(text: str) -> float:
+    """The one 'leak_na = number' line of ngspice's output, in nA; anything else raises."""
+    found = _LEAK.findall(text)
+    if len(found) != 1:
+        raise SpiceError(f"expected one line 'leak_na = number' in ngspice's output, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SpiceError(f"cannot read the leakage from 'leak_na = {found[0]}'")
+    return value + 0.0  # -0.0 (no current at all) prints as 0
+
+
+def main() -> int:
+    try:
+        value = measure()
+    except (SpiceError, ValueError) as error:
+        print(f"endtap: {error}", file=sys.stderr)
+        return 1
+    print(f"supply_leak_nA = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""ngspice set-up for IHP SG13G2 (architecture section 9, design review D2).
+
+Every run folder gets our own .spiceinit: the kit's four OSDI models with whole paths from
+$PDK_ROOT/ihp-sg13g2, and one thread. $PDK is never read: on these machines it names sky130A,
+and the kit's own .spiceinit, which spells its paths from $PDK_ROOT/$PDK, then loads no model.
+ngspice reads the .spiceinit of its working folder in preference to one in $SPICE_USERINIT_DIR
+or $HOME, so ours is the only one read in a run folder.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# Corner: (supply in V, temperature in C); the section of cornerMOSlv.lib is mos_<corner>.
+CORNERS = {"tt": (1.20, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
+
+# Words with which ngspice reports an error, on stdout or stderr. A run with any of them is void.
+_ERROR = re.compile(r"\berror\b|\bfatal\b|abort|interrupted|could not|cannot|can't|unable to|"
+                    r"unknown|too (few|many) parameters|timestep too small|no such|undefined|"
+                    r"mismatch|singular matrix", re.I)
+
+
+class SpiceError(Exception):
+    """The kit, a model file, the run folder or an ngspice run failed; the message says which."""
+
+
+def kit_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set: it must hold the kit folder " + KIT)
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SpiceError(f"no kit folder {path} (from PDK_ROOT)")
+    return path
+
+
+def spiceinit_text() -> str:
+    """Our .spiceinit: the kit's four OSDI models, whole paths, one thread."""
+    folder = kit_root() / "libs.tech/ngspice/osdi"
+    lines = []
+    for name in OSDI:
+        path = folder / name
+        if not path.is_file():
+            raise SpiceError(f"missing OSDI model {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+def corner_header(corner: str) -> str:
+    """Model library section, temperature and supply parameter for a corner."""
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}: known are {', '.join(CORNERS)}")
+    vdd, temp = CORNERS[corner]
+    lib = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    if not lib.is_file():
+        raise SpiceError(f"missing model library {lib}")
+    return f".lib {lib} mos_{corner}\n.temp {temp}\n.param vdd={vdd:.2f}\n"
+
+
+def errors(text: str) -> list[str]:
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
+def run(folder: str | Path, deck: str, name: str = "deck") -> str:
+    """Write our .spiceinit and the deck into folder, run ngspice -b there, and return its stdout.
+
+    Raises SpiceError on a folder that can't be written, a non-zero exit, or any error line.
+    stdout and stderr are read apart so that a message can't split a printed number.
+    """
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit_text())
+        (folder / f"{name}.sp").write_text(deck)
+    except OSError as error:
+        raise SpiceError(f"cannot write run folder {folder}: {error}") from None
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                              text=True, errors="replace", stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise SpiceError(f"cannot start ngspice: {error}") from None
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    found = errors(done.stdout) + errors(done.stderr)
+    if done.returncode != 0 or found:
+        raise SpiceError(f"ngspice exit code {done.returncode} in {folder}; "
+                         f"{'; '.join(found[:3]) or 'no error line'}; see {log}")
+    return done.stdout
