@@ -43,6 +43,23 @@ def tech():
     return _tech
 
 
+def band_rows(kind: str) -> tuple[tuple[int, int], int]:
+    """A tap band's Activ (bottom, top) and its contact row's centre, in nm from the primitive's
+    origin. Cells that join columns to the bands read them here."""
+    t = tech()
+    y = um(t.config["placement_grids"]["placement_basic"]["y"])
+    cnt, cnt_enc = t.rule_dbu("Cnt.a"), t.rule_dbu("Cnt.c")
+    if kind == "ptap":
+        bottom = t.rule_dbu("Act.b") // 2
+        activ = (bottom, bottom + 2 * cnt_enc + cnt)
+    elif kind == "ntap":
+        mid = HEIGHT_Y * y // 2
+        activ = (mid - um(NTAP_ACTIV_UM) // 2, mid + um(NTAP_ACTIV_UM) // 2)
+    else:
+        raise ValueError(f"tap kind {kind!r} is not one of {TAP_KINDS}")
+    return activ, (activ[0] + activ[1]) // 2
+
+
 def draw_tap_band(cell: db.Cell, kind: str, columns: int, contacts: list[int], end: str = "") -> None:
     """Draw a tap band `columns` X wide into `cell`, with a contact in each listed column.
 
@@ -61,16 +78,12 @@ def draw_tap_band(cell: db.Cell, kind: str, columns: int, contacts: list[int], e
         raise ValueError(f"tap kind {kind!r} is not one of {TAP_KINDS}")
     if end not in ("", "left", "right"):
         raise ValueError(f"tap band end {end!r} is not left or right")
-    cnt, cnt_enc = t.rule_dbu("Cnt.a"), t.rule_dbu("Cnt.c")
+    cnt = t.rule_dbu("Cnt.a")
+    cnt_enc = t.rule_dbu("Cnt.c")
     edge_gap = t.rule_dbu("Act.b") // 2 if kind == "ptap" else t.rule_dbu("NW.e")
-    if kind == "ptap":
-        bottom = t.rule_dbu("Act.b") // 2
-        activ = (bottom, bottom + 2 * cnt_enc + cnt)
-    else:
-        activ = (height // 2 - um(NTAP_ACTIV_UM) // 2, height // 2 + um(NTAP_ACTIV_UM) // 2)
+    activ, cy = band_rows(kind)
     x0 = edge_gap if end == "left" else 0
     x1 = width - edge_gap if end == "right" else width
-    cy = (activ[0] + activ[1]) // 2
 
     def box(name, a, b, c, d):
         cell.shapes(layout.layer(*t.layer(name))).insert(db.Box(a, b, c, d))

@@ -46,6 +46,7 @@ class Slice:
         self.width = columns * self.x
         self.height = template.height_y * self.y
         self.mid = self.height // 2
+        self.ntap_y = self.mid - self.y   # origin of the 2 Y ntap row, centred on the middle
 
     # -- bands ---------------------------------------------------------------------------------
     def tap_row(self, kind: str, parts: list[tuple[str, dict]], y: int, mirror: bool = False):
@@ -62,7 +63,7 @@ class Slice:
         """The three tap bands: ptap at the bottom and (mirrored) top edges, ntap in the middle."""
         self.tap_row("ptap", parts, 0)
         self.tap_row("ptap", parts, self.height, mirror=True)   # M0 mirrors about the x axis
-        self.tap_row("ntap", parts, self.mid - self.y)   # a 2 Y ntap primitive centred on the middle
+        self.tap_row("ntap", parts, self.ntap_y)
         edge = um(self.t.nwell_edge)
         self.b.rect("NWell.drawing", 0, edge, self.width, self.height - edge)
 

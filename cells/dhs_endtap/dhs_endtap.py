@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from dhs.primitives import band_rows  # noqa: E402
 from dhs.slice import Slice          # noqa: E402
 from dhs.grid import GridError       # noqa: E402
 from dhs.tech import TechError, um   # noqa: E402
@@ -37,8 +38,10 @@ def build():
     cap = t.rule_dbu("M1.c1")
     pitch = cnt + cnt_b
     nwell = um(s.t.nwell_edge)
-    ptap_cont_top = t.rule_dbu("Act.b") // 2 + cnt_c + cnt   # the ptap band's contacts end here (primitives)
-    ntap_cont_lo = s.mid - cnt // 2               # the ntap band's contacts start here
+    (ptap_lo, _), ptap_cy = band_rows("ptap")     # the bottom ptap band, as the primitive draws it
+    _, ntap_cy = band_rows("ntap")                  # the ntap band, in its primitive's frame
+    ptap_cont_top = ptap_cy + cnt // 2
+    ntap_cont_lo = s.ntap_y + ntap_cy - cnt // 2
 
     def activ(y0, y1, implant):
         b.rect("Activ.drawing", cx - half, y0, cx + half, y1)
@@ -62,9 +65,8 @@ def build():
 
     # ptap columns: from each VSS band up to NW.f short of the NWell, the upper one mirrored
     top = nwell - t.rule_dbu("NW.f")
-    band = t.rule_dbu("Act.b") // 2                          # the ptap bands' Activ starts here
-    activ(band, top, implant=True)
-    activ(s.height - top, s.height - band, implant=True)
+    activ(ptap_lo, top, implant=True)
+    activ(s.height - top, s.height - ptap_lo, implant=True)
     contacts(fit(ptap_cont_top + cnt_b, top - cnt_c), um(s.t.vss_rail))
     # ntap column: inside the NWell by NW.e; contacts Cnt.b clear of the ntap band's contacts
     lo = nwell + t.rule_dbu("NW.e")
