@@ -11,12 +11,36 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-# Corner: (supply in V, temperature in C); the section of cornerMOSlv.lib is mos_<corner>.
-CORNERS = {"tt": (1.20, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
+LIMITS = sorted((Path(__file__).resolve().parents[1] / "signoff").glob("*.limits.toml"))
+
+
+def read_corners(files=LIMITS) -> dict[str, tuple[float, float]]:
+    """Corner name -> (supply in V, temperature in C), from the specification's locked limits.
+    The section of cornerMOSlv.lib is mos_<process>; a corner named twice must agree."""
+    corners: dict[str, tuple[float, float]] = {}
+    for path in files:
+        try:
+            entries = tomllib.loads(Path(path).read_text()).get("corner", [])
+            for c in entries:
+                if c["name"] != c["process"]:
+                    raise SpiceError(f"{path}: corner {c['name']} is process {c['process']}")
+                value = (float(c["vdd"]), float(c["temp"]))
+                if corners.setdefault(c["name"], value) != value:
+                    raise SpiceError(f"{path}: corner {c['name']} {value} differs from {corners[c['name']]}")
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+            raise SpiceError(f"cannot read the corners of {path}: {error!r}") from None
+    if not corners:
+        raise SpiceError("no corner found in the specification's limits files")
+    return corners
+
+
+# Corner: (supply in V, temperature in C)
+CORNERS = read_corners()
 
 # Words with which ngspice reports an error, on stdout or stderr. A run with any of them is void.
 _ERROR = re.compile(r"\berror\b|\bfatal\b|abort|interrupted|could not|cannot|can't|unable to|"
@@ -58,7 +82,7 @@ def corner_header(corner: str) -> str:
     lib = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
     if not lib.is_file():
         raise SpiceError(f"missing model library {lib}")
-    return f".lib {lib} mos_{corner}\n.temp {temp}\n.param vdd={vdd:.2f}\n"
+    return f".lib {lib} mos_{corner}\n.temp {temp:g}\n.param vdd={vdd:.2f}\n"
 
 
 def errors(text: str) -> list[str]:

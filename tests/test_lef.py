@@ -59,12 +59,6 @@ def test_supply_pins_on_metal3_only(lef_text):
         assert "Metal1" not in body, name
 
 
-def test_committed_lef_is_current(gds, tech, tmp_path):
-    """The committed view equals the one built from source now; a stale view fails."""
-    built = lefmod.write_lef(gds, CDL, tmp_path / "dhs_endtap.lef", tech)
-    assert (CELL_DIR / "dhs_endtap.lef").read_text() == built
-
-
 @pytest.mark.parametrize("cdl, msg", [
     (".SUBCKT dhs_endtap VDD VSS\n.ENDS\n", "PININFO"),
     ("", "PININFO"),

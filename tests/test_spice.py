@@ -99,3 +99,32 @@ def test_unwritable_folder_fails(tmp_path):
     (tmp_path / "file").write_text("")
     with pytest.raises(spice.SpiceError, match="cannot write run folder"):
         spice.run(tmp_path / "file" / "run", "* nothing\n.end\n")
+
+
+def test_corners_come_from_the_locked_limits():
+    assert spice.CORNERS == {"tt": (1.2, 25.0), "ss": (1.08, 125.0), "ff": (1.32, -40.0)}
+
+
+CORNER = '[[corner]]\nname = "{n}"\nprocess = "{n}"\nvdd = {v}\ntemp = {t}\n'
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_named_twice_must_agree(tmp_path, order):
+    a, b = tmp_path / "a.limits.toml", tmp_path / "b.limits.toml"
+    a.write_text(CORNER.format(n="tt", v=1.2, t=25))
+    b.write_text(CORNER.format(n="tt", v=1.25, t=25))
+    with pytest.raises(spice.SpiceError, match="differs"):
+        spice.read_corners([a, b][::1 - 2 * order])
+
+
+@pytest.mark.parametrize("text", ['[[corner]]\nname = "tt"\n', "[[corner\n", ""])
+def test_garbled_or_empty_limits_fail(tmp_path, text):
+    path = tmp_path / "x.limits.toml"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.read_corners([path])
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no_such"):
+        spice.read_corners([tmp_path / "no_such.limits.toml"])
