@@ -1,7 +1,6 @@
-# dataholdslice: `make` builds the library's layouts and LEF under build/; `make test` runs the
-# tests and the sign-off. Both install the Python packages the project imports first.
+# dataholdslice library build
 PYTHON ?= python3
-CELLS  := dhs_endtap
+CELLS  := dhs_endtap dhs_latch_dice
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef)
 FRAMEWORK := $(wildcard dhs/*.py) tech/sg13g2.yaml

@@ -1,12 +1,4 @@
-"""Bench endtap: the DC supply current of dhs_endtap, which has no logic or arcs.
-
-signoff runs this as a command bench from the project's root, once per corner, with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. It prints one figure:
-    supply_leak_nA = current from VDD through the cell to VSS, VDD at the corner's supply, VSS at 0.
-The tool's header brings the models, .temp and .param vdd; our .spiceinit, written into the run
-folder, brings the OSDI models (ngspice reads it in place of the tool's, so nothing loads twice).
-Any missing input, ngspice error or unread output line exits 1 and prints no figure.
-"""
+"""Endtap supply leakage bench"""
 from __future__ import annotations
 
 import math

@@ -1,9 +1,4 @@
-"""Placement and routing grids, and via templates (architecture section 4).
-
-All lengths are integers in database units (1 nm). The grids refuse what is off them and snap
-nothing: an outline or origin off the placement grid, or a via off a crossing of its routing grid's
-two track sets, raises GridError naming the template and the value.
-"""
+"""Placement and routing grids"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -164,7 +159,8 @@ class Builder:
         return box.width(), box.height()
 
     def template(self, pcell: str, **params):
-        """A primitive's variant; refused if its outline is off the placement grid."""
+        """A primitive's variant; refused if its parameters or its outline are off the grid."""
+        self.primitives.check(pcell, params)
         cell = self.layout.create_cell(pcell, self.primitives.LIBRARY, params)
         if cell is None:
             raise GridError(f"template {pcell}: no such primitive")

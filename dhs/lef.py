@@ -1,9 +1,4 @@
-"""LEF abstracts from the layout (architecture section 8).
-
-SIZE from the prBoundary, CLASS BLOCK, a PIN for each labelled pin shape on Metal2 and Metal3
-(its name from the label inside it, its direction from the CDL's *.PININFO line), and OBS for every
-other Metal1..Metal3 shape. Usage: python3 -m dhs.lef CELL.gds CELL.cdl OUT.lef
-"""
+"""LEF writer"""
 from __future__ import annotations
 
 import re

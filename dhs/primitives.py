@@ -1,24 +1,4 @@
-"""Row primitives as klayout.db PCells (architecture section 5).
-
-Tap rows, as in "Laygo setup for new technologies", sections Mosfet templates (ptap_fast and
-ntap_fast family cells): a row is a left boundary, cores separated by local boundaries or spaces,
-and a right boundary. Here the rows are the slices' guard bands: a ptap band under each VSS rail,
-an ntap band under the VDD rail, from side to side, broken only by the row boundaries at each slice's sides.
-
-Every primitive is two Y (0.84 um) tall and a whole number of X wide. Its band is the kit's
-substrate or well tie: Activ, with pSD over it for a ptap (a ptap1 region), without for an ntap
-(an ntap1 region inside the slice's NWell). A ptap band lies at the outline's bottom (under the VSS
-rail at the slice edge); an ntap band is centred in its outline (under the VDD rail).
-
-- boundary:       1 X at a row's end (left or right): the Activ stops short of the slice side,
-                  a contact where it fits.
-- local_boundary: 1 X between cores, no contact: the band runs on under a column of other metal.
-- core:           nf2, 2 X, a contact in each column.
-- space:          1, 2 or 4 X of band with no contact.
-
-Contacts sit at column centres, so abutted primitives and slices keep Cnt.b between them.
-Metal1 over the contacts is the slice's rail, not the primitive's.
-"""
+"""Row primitives"""
 from __future__ import annotations
 
 import klayout.db as db
@@ -156,12 +136,339 @@ class TapSpace(_TapPrimitive):
         draw_tap_band(self.cell, self.kind, self.n, [])
 
 
+# ---- MOS rows
+
+MOS_KINDS = ("nmos", "pmos")
+MOS_HEIGHT_Y = 5        # outline height in Y, from the row's rail line towards the slice's middle gap
+
+
+class TemplateError(ValueError):
+    """A template asked for with parameters it cannot draw; the message names both."""
+
+
+def _xy():
+    grid = tech().config["placement_grids"]["placement_basic"]
+    return um(grid["x"]), um(grid["y"])
+
+
+def row_band(kind: str) -> tuple[int, int]:
+    """Lowest and highest Activ edge of a MOS row, in nm from the template's origin (its rail line).
+
+    NMOS: the ptap implant's top plus pSD.j, up to NW.d below the NWell. PMOS: the ntap band's half
+    height plus pSD.d1 and pSD.i (the pSD band stops short of the ntap Activ), up to NW.c inside the
+    NWell. A finger must also leave room for its gate contact inside the outline (check_width).
+    """
+    from dhs.slice import TEMPLATE
+    t = tech()
+    _, y = _xy()
+    nwell = um(TEMPLATE.nwell_edge)
+    mid = TEMPLATE.height_y * y // 2
+    if kind == "nmos":
+        (_, ptap_top), _ = band_rows("ptap")
+        low = ptap_top + t.rule_dbu("pSD.c1") + t.rule_dbu("pSD.j")
+        return low, nwell - t.rule_dbu("NW.d")
+    if kind == "pmos":
+        low = um(NTAP_ACTIV_UM) // 2 + t.rule_dbu("pSD.d1") + t.rule_dbu("pSD.i")
+        return low, mid - nwell - t.rule_dbu("NW.c")
+    raise TemplateError(f"MOS kind {kind!r} is not one of {MOS_KINDS}")
+
+
+def psd_band() -> tuple[int, int]:
+    """The PMOS rows' pSD band, from the ntap band (pSD.d1) to the NWell edge, from the rail line."""
+    from dhs.slice import TEMPLATE
+    t = tech()
+    _, y = _xy()
+    return (um(NTAP_ACTIV_UM) // 2 + t.rule_dbu("pSD.d1"),
+            TEMPLATE.height_y * y // 2 - um(TEMPLATE.nwell_edge))
+
+
+def _pad_half() -> int:
+    t = tech()
+    return t.rule_dbu("Cnt.a") // 2 + t.rule_dbu("Cnt.d")
+
+
+def check_width(template: str, kind: str, w: float) -> int:
+    """Finger width in nm; refused off the 0.01 um grid or outside the row's Activ band."""
+    if kind not in MOS_KINDS:
+        raise TemplateError(f"template {template}: kind {kind!r} is not one of {MOS_KINDS}")
+    n = round(w * 1000)
+    if abs(n - w * 1000) > 1e-6 or n % 10:
+        raise TemplateError(f"template {template}: finger width {w} um is not on the 0.01 um grid")
+    least, most = width_range(kind)
+    if not least <= n <= most:
+        raise TemplateError(f"template {template}: finger width {w} um is outside the {kind} row's "
+                            f"band ({least / 1000:.2f} to {most / 1000:.2f} um)")
+    return n
+
+
+def width_range(kind: str) -> tuple[int, int]:
+    """Least and greatest finger width of a row, in nm: Activ inside the row band and the gate
+    contact inside the outline."""
+    low, high = row_band(kind)
+    least = max(tech().rule_dbu("Act.a"), 300)
+    most = high - low
+    while most >= least and pad_y(kind, most) + _pad_half() > MOS_HEIGHT_Y * _xy()[1]:
+        most -= 10
+    return least, most - most % 10
+
+
+def contact_rows(kind: str, w: int) -> tuple[int, int]:
+    """First and last edge of the contact column in a finger, contacts centred, on the kit's grid."""
+    t = tech()
+    low, _ = row_band(kind)
+    cnt, space, enc = t.rule_dbu("Cnt.a"), t.rule_dbu("Cnt.b"), t.rule_dbu("Cnt.c")
+    n = (w - 2 * enc - cnt) // (cnt + space) + 1
+    span = n * cnt + (n - 1) * space
+    y0 = low + (w - span) // 2
+    y0 -= y0 % 5
+    return y0, y0 + span
+
+
+def pad_y(kind: str, w: int) -> int:
+    """Centre of a gate's contact: the first Y track that keeps Cnt.e from the finger's Activ and
+    M1.b from the Metal1 over its source and drain contacts."""
+    t = tech()
+    _, y = _xy()
+    low, _ = row_band(kind)
+    half = t.rule_dbu("Cnt.a") // 2
+    least = max(low + w + t.rule_dbu("Cnt.e"),
+                contact_rows(kind, w)[1] + t.rule_dbu("M1.c1") + t.rule_dbu("M1.b")) + half
+    return -(-least // y) * y
+
+
+class _Mos:
+    """Shapes of one MOS template, in its own frame: columns of X, Activ from the row band's low edge."""
+
+    def __init__(self, cell: db.Cell, kind: str, w: int, columns: int):
+        self.cell, self.kind, self.w, self.columns = cell, kind, w, columns
+        self.t = tech()
+        self.x, self.y = _xy()
+        self.low = row_band(kind)[0]
+        self.top = self.low + w
+        self.layout = cell.layout()
+
+    def box(self, name, a, b, c, d):
+        self.cell.shapes(self.layout.layer(*self.t.layer(name))).insert(db.Box(a, b, c, d))
+
+    def centre(self, col: int) -> int:
+        return col * self.x + self.x // 2
+
+    def outline(self):
+        self.box("prBoundary.boundary", 0, 0, self.columns * self.x, MOS_HEIGHT_Y * self.y)
+        if self.kind == "pmos":
+            lo, hi = psd_band()
+            self.box("pSD.drawing", 0, lo, self.columns * self.x, hi)
+
+    def activ(self, first: int, last: int):
+        self.box("Activ.drawing", first * self.x, self.low, (last + 1) * self.x, self.top)
+
+    def contacts(self, col: int):
+        """Contacts centred in the finger at a column's centre, under a Metal1 strap."""
+        t = self.t
+        cnt, pitch = t.rule_dbu("Cnt.a"), t.rule_dbu("Cnt.a") + t.rule_dbu("Cnt.b")
+        y0, y1 = contact_rows(self.kind, self.w)
+        cx = self.centre(col)
+        for yb in range(y0, y1, pitch):
+            self.box("Cont.drawing", cx - cnt // 2, yb, cx + cnt // 2, yb + cnt)
+        cap = t.rule_dbu("M1.c1")
+        self.box("Metal1.drawing", cx - cnt // 2, y0 - cap, cx + cnt // 2, y1 + cap)
+
+    def gate(self, boundary: int, pad_col: int | None):
+        """A gate on the boundary before column `boundary`, its contact pad over column pad_col."""
+        t = self.t
+        half = t.rule_dbu("Gat.a") // 2
+        gx = boundary * self.x
+        bottom = self.low - t.rule_dbu("Gat.c")
+        if pad_col is None:
+            self.box("GatPoly.drawing", gx - half, bottom, gx + half, self.top + t.rule_dbu("Gat.c"))
+            return
+        py, ph = pad_y(self.kind, self.w), _pad_half()
+        px = self.centre(pad_col)
+        self.box("GatPoly.drawing", gx - half, bottom, gx + half, py + ph)
+        self.box("GatPoly.drawing", min(gx - half, px - ph), py - ph, max(gx + half, px + ph), py + ph)
+        cnt, cap = t.rule_dbu("Cnt.a"), t.rule_dbu("M1.c1")
+        self.box("Cont.drawing", px - cnt // 2, py - cnt // 2, px + cnt // 2, py + cnt // 2)
+        self.box("Metal1.drawing", px - cnt // 2 - cap, py - cnt // 2, px + cnt // 2 + cap, py + cnt // 2)
+
+
+class _MosPrimitive(db.PCellDeclarationHelper):
+    part = ""
+
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "nmos or pmos", default="nmos",
+                   choices=[["nmos", "nmos"], ["pmos", "pmos"]])
+        self.param("w", self.TypeDouble, "finger width (um)", default=0.3)
+
+    def display_text_impl(self):
+        return f"{self.kind}_{self.part}(w={self.w})"
+
+    def shapes(self, columns: int) -> _Mos:
+        m = _Mos(self.cell, self.kind, check_width(f"{self.kind}_{self.part}", self.kind, self.w), columns)
+        m.outline()
+        return m
+
+
+class MosBoundary(_MosPrimitive):
+    """Row end, 1 X: no Activ, so a row's diffusion stays clear of the slice's side."""
+    part = "boundary"
+
+    def __init__(self):
+        super().__init__()
+        self.param("end", self.TypeString, "row end", default="left", choices=[["left", "left"], ["right", "right"]])
+
+    def produce_impl(self):
+        self.shapes(1)
+
+
+class MosLocalBoundary(_MosPrimitive):
+    """Diffusion break between cores, 1 X, with a dummy GatPoly line at its centre."""
+    part = "local_boundary"
+
+    def produce_impl(self):
+        m = self.shapes(1)
+        t = m.t
+        half = t.rule_dbu("Gat.a") // 2
+        cx = m.centre(0)
+        length = max(m.w + 2 * t.rule_dbu("Gat.c"), -(-round(t.rule("Gat.e") * 1e6) // (2 * half)))
+        length += -length % 10
+        mid = (m.low + m.top) // 2
+        m.box("GatPoly.drawing", cx - half, mid - length // 2, cx + half, mid + length // 2)
+
+
+class MosSpace(_MosPrimitive):
+    part = "space"
+
+    def __init__(self):
+        super().__init__()
+        self.param("n", self.TypeInt, "width in X: 1, 2 or 4", default=1)
+
+    def produce_impl(self):
+        self.shapes(self.n)
+
+
+class MosNf1(_MosPrimitive):
+    """One finger. Its gate contact sits over the source/drain column on the gate's side (reach 1)
+    or over an extra empty column beyond it (reach 2)."""
+    part = "nf1"
+
+    def __init__(self):
+        super().__init__()
+        self.param("gate", self.TypeString, "side of the gate contact", default="left",
+                   choices=[["left", "left"], ["right", "right"]])
+        self.param("reach", self.TypeInt, "gate contact 1 or 2 columns from the gate", default=1)
+
+    def produce_impl(self):
+        m = self.shapes(2 if self.reach == 1 else 3)
+        first = 1 if (self.reach == 2 and self.gate == "left") else 0
+        m.activ(first, first + 1)
+        m.contacts(first)
+        m.contacts(first + 1)
+        if self.reach == 1:
+            pad = first if self.gate == "left" else first + 1
+        else:
+            pad = 0 if self.gate == "left" else 2
+        m.gate(first + 1, pad)
+
+
+class MosNf2(_MosPrimitive):
+    """Two fingers, gates joined over the middle column."""
+    part = "nf2"
+
+    def produce_impl(self):
+        m = self.shapes(3)
+        m.activ(0, 2)
+        for col in range(3):
+            m.contacts(col)
+        m.gate(1, 1)
+        m.gate(2, 1)
+
+
+class MosStack(_MosPrimitive):
+    """Two fingers in series, the middle diffusion uncontacted; each gate's contact on its outer side."""
+    part = "stack"
+
+    def produce_impl(self):
+        m = self.shapes(3)
+        m.activ(0, 2)
+        m.contacts(0)
+        m.contacts(2)
+        m.gate(1, 0)
+        m.gate(2, 2)
+
+
+class MosDummy(_MosPrimitive):
+    """Two fingers with gates and every source/drain joined on Metal1: a shorted dummy."""
+    part = "dummy"
+
+    def produce_impl(self):
+        m = self.shapes(3)
+        m.activ(0, 2)
+        for col in range(3):
+            m.contacts(col)
+        m.gate(1, 1)
+        m.gate(2, 1)
+        py = pad_y(self.kind, m.w)
+        half = m.t.rule_dbu("Cnt.a") // 2
+        m.box("Metal1.drawing", m.centre(0) - half, m.low, m.centre(2) + half, py + half)
+
+
+class MosTap(_MosPrimitive):
+    """Body tie in a MOS row, 2 X: a ptap (pSD) in an NMOS row, an ntap (a hole in the pSD band)
+    in a PMOS row; pSD keeps pSD.j and pSD.d from the neighbours' gates and diffusion."""
+    part = "tap"
+
+    def produce_impl(self):
+        m = _Mos(self.cell, self.kind, check_width(f"{self.kind}_tap", self.kind, self.w), 2)
+        t = m.t
+        m.box("prBoundary.boundary", 0, 0, 2 * m.x, MOS_HEIGHT_Y * m.y)
+        half = um(NTAP_ACTIV_UM) // 2
+        m.box("Activ.drawing", m.x - half, m.low, m.x + half, m.top)
+        if self.kind == "nmos":
+            enc = t.rule_dbu("pSD.c1")
+            m.box("pSD.drawing", m.x - half - enc, m.low - enc, m.x + half + enc, m.top + enc)
+        else:
+            lo, hi = psd_band()
+            gap = half + t.rule_dbu("pSD.d1")
+            m.box("pSD.drawing", 0, lo, m.x - gap, hi)
+            m.box("pSD.drawing", m.x + gap, lo, 2 * m.x, hi)
+        cnt, pitch = t.rule_dbu("Cnt.a"), t.rule_dbu("Cnt.a") + t.rule_dbu("Cnt.b")
+        y0, y1 = contact_rows(self.kind, m.w)
+        for yb in range(y0, y1, pitch):
+            m.box("Cont.drawing", m.x - cnt // 2, yb, m.x + cnt // 2, yb + cnt)
+        m.box("Metal1.drawing", m.x - cnt // 2, y0 - t.rule_dbu("M1.c1"), m.x + cnt // 2,
+              y1 + t.rule_dbu("M1.c1"))
+
+
+# Template name -> (declaration, allowed values of its choice parameters, by name)
+MOS_TEMPLATES = {
+    "mos_boundary": MosBoundary, "mos_local_boundary": MosLocalBoundary, "mos_space": MosSpace,
+    "mos_nf1": MosNf1, "mos_nf2": MosNf2, "mos_stack": MosStack, "mos_dummy": MosDummy, "mos_tap": MosTap,
+}
+TAP_TEMPLATES = {"tap_boundary": TapBoundary, "tap_local_boundary": TapLocalBoundary,
+                 "tap_core": TapCore, "tap_space": TapSpace}
+
+
+def check(template: str, params: dict) -> None:
+    """Refuse, before KLayout draws it, a template or parameter that no primitive draws."""
+    if template in TAP_TEMPLATES:
+        if template == "tap_space" and params.get("n", 1) not in (1, 2, 4):
+            raise TemplateError(f"template tap_space: n = {params['n']} X; only 1, 2 and 4 are templates")
+        return
+    if template not in MOS_TEMPLATES:
+        raise TemplateError(f"template {template}: no such primitive")
+    check_width(template, params.get("kind", "nmos"), params.get("w", 0.3))
+    if template == "mos_space" and params.get("n", 1) not in (1, 2, 4):
+        raise TemplateError(f"template mos_space: n = {params['n']} X; only 1, 2 and 4 are templates")
+    if template == "mos_nf1" and params.get("reach", 1) not in (1, 2):
+        raise TemplateError(f"template mos_nf1: reach {params['reach']}; only 1 and 2 are templates")
+
+
 class Primitives(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "dataholdslice row primitives"
-        for name, cls in (("tap_boundary", TapBoundary), ("tap_local_boundary", TapLocalBoundary),
-                          ("tap_core", TapCore), ("tap_space", TapSpace)):
+        for name, cls in {**TAP_TEMPLATES, **MOS_TEMPLATES}.items():
             self.layout().register_pcell(name, cls())
         self.register(LIBRARY)
 

@@ -1,10 +1,4 @@
-"""The slice template (architecture section 6; numbers in docs/slice-template.md).
-
-A slice is 18 Y (7.56 um) tall and a whole number of X wide, mirrored about its middle: VSS rails
-at the bottom and top edges, the VDD rail in the middle, one NWell across both PMOS rows. Tap bands
-run under every rail, edge to edge. The supplies enter on Metal3 straps over the rails, joined to
-them by Via1/Via2 stacks (D4); the straps are the LEF's supply pins, the rails its OBS.
-"""
+"""Slice template"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -16,7 +10,7 @@ from dhs.tech import um
 
 @dataclass(frozen=True)
 class SliceTemplate:
-    """Numbers of the slice, in um. Each is explained in docs/slice-template.md."""
+    """Numbers of the slice, in um (doc/slice-template.md)."""
     height_y: int = 18               # 7.56 um
     vss_rail: float = 0.54           # Metal1 [0, 0.54] and [7.02, 7.56]: covers the Via1 pad on track 1
     vdd_rail: float = 0.30           # Metal1 centred on track 9; M1.b (not M1.e) to tracks 8 and 10

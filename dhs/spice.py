@@ -1,11 +1,4 @@
-"""ngspice set-up for IHP SG13G2 (architecture section 9, design review D2).
-
-Every run folder gets our own .spiceinit: the kit's four OSDI models with whole paths from
-$PDK_ROOT/ihp-sg13g2, and one thread. $PDK is never read: on these machines it names sky130A,
-and the kit's own .spiceinit, which spells its paths from $PDK_ROOT/$PDK, then loads no model.
-ngspice reads the .spiceinit of its working folder in preference to one in $SPICE_USERINIT_DIR
-or $HOME, so ours is the only one read in a run folder.
-"""
+"""ngspice set-up"""
 from __future__ import annotations
 
 import os

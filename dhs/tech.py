@@ -1,10 +1,4 @@
-"""Technology loader: layer numbers and rule values by name, read from the kit at load time (D3).
-
-Every layer is named as the kit names it, `Layer.purpose`. Its number comes from the kit's layer
-properties (`sg13g2.lyp`) and is checked against the stream map (`sg13g2.map`) wherever the map
-lists the same layer and purpose. A name that is missing, listed twice with different numbers, or
-that disagrees between the two files is an error naming it. No layer number is typed here.
-"""
+"""Technology loader"""
 from __future__ import annotations
 
 import json

@@ -1,4 +1,4 @@
-"""Tests of benches/endtap.py, run as signoff runs it: from the project's root, with its environment."""
+"""Endtap bench tests"""
 import importlib.util
 import os
 import subprocess

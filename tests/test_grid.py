@@ -1,7 +1,4 @@
-"""Tests of dhs/grid.py: placement grid, routing grids and via templates (architecture section 4).
-
-Lengths are in database units (1 nm). X = 510, Y = 420; one kit grid step is 5.
-"""
+"""Grid and builder tests"""
 from __future__ import annotations
 
 import sys
@@ -16,6 +13,7 @@ from dhs import grid as gridmod   # noqa: E402
 from dhs import tech as techmod   # noqa: E402
 from dhs.grid import GridError    # noqa: E402
 
+# Placement pitches and the kit's grid step, in database units (1 nm)
 X, Y, STEP = 510, 420, 5
 
 

@@ -1,4 +1,4 @@
-"""Tests of dhs/lef.py on dhs_endtap, built from cells/dhs_endtap/dhs_endtap.py into tmp_path."""
+"""LEF writer tests"""
 from __future__ import annotations
 
 import importlib.util

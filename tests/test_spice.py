@@ -1,4 +1,4 @@
-"""Tests of dhs.spice: our .spiceinit, the corner header and the ngspice run (design review D2)."""
+"""ngspice set-up tests"""
 import re
 
 import pytest

@@ -1,9 +1,4 @@
-"""Tests of dhs/tech.py, the technology loader (architecture section 3, review row D3).
-
-Each refusal is run on a copy of tech/sg13g2.yaml written into tmp_path; a changed layer-properties
-file is a copy of the kit's, also in tmp_path, named by an absolute path (the loader joins
-files.layer_properties to the kit folder, and a Path joined to an absolute path is that path).
-"""
+"""Technology loader tests"""
 from __future__ import annotations
 
 import re
@@ -39,6 +34,7 @@ def load_with_lyp(tmp_path: Path, text: str):
     lyp = tmp_path / "sg13g2.lyp"
     lyp.write_text(text)
     cfg = config()
+    # Give the copy by absolute path, because the loader joins this name to the kit folder.
     cfg["files"]["layer_properties"] = str(lyp.resolve())
     return techmod.load(write_yaml(tmp_path, cfg))
 

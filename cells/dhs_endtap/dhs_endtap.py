@@ -1,10 +1,4 @@
-"""dhs_endtap: the guard-ringed end/tap slice, 2 X wide (column budget, D5).
-
-Generator: `python3 cells/dhs_endtap/dhs_endtap.py OUT.gds`. Besides the slice's three tap bands,
-it draws a vertical ptap column from each VSS band towards the NWell and an ntap column through the
-NWell, each with contacts under a Metal1 column, so that at the bank's ends the bands close into
-rings. A Metal2 spine joins the two VSS stacks, so VSS is one metal net inside the cell.
-"""
+"""End/tap slice generator"""
 from __future__ import annotations
 
 import sys
@@ -28,6 +22,8 @@ def build():
     s.bands([("tap_boundary", {"end": "left"}), ("tap_boundary", {"end": "right"})])
     s.rails()
     s.straps()
+
+    # Join straps and rails, both VSS stacks on one Metal2 spine
     s.vdd_stack(0)
     s.vss_stack(1)
 

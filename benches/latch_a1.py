@@ -1,0 +1,203 @@
+"""Latch bench: one gate copy never writes the DICE latch, both copies do."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dhs.spice import SpiceError, run  # noqa: E402
+
+CELL = "dhs_latch_dice"
+PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
+NODES = ("x0", "x1", "x2", "x3", "q0", "q1")
+
+# Gate pulse and run, in ns
+START = 0.2
+EDGE = 0.02
+WIDTH = 1.0
+STOP = 2.5
+STEP = 0.005
+
+# A node between these shares of VDD holds no level
+LOW, HIGH = 0.2, 0.8
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    copies: tuple[int, ...]
+    stored: int
+
+    def describe(self) -> str:
+        gates = " and ".join(f"G{k}" for k in self.copies)
+        return f"{self.name} ({gates} raised, holding {self.stored})"
+
+
+CASES = (tuple(Case(f"g{k}_s{s}", (k,), s) for k in (0, 1) for s in (0, 1))
+         + tuple(Case(f"both_s{s}", (0, 1), s) for s in (0, 1)))
+
+
+def held(stored: int) -> dict[str, int]:
+    """Levels of the nodes and outputs while the latch holds a value."""
+    return {"x0": stored, "x1": 1 - stored, "x2": stored, "x3": 1 - stored, "q0": stored, "q1": stored}
+
+
+def level(volts: float, vdd: float) -> int | None:
+    if volts < LOW * vdd:
+        return 0
+    if volts > HIGH * vdd:
+        return 1
+    return None
+
+
+def changed(values: dict[str, float], vdd: float, stored: int) -> bool:
+    return any(level(values[node], vdd) != want for node, want in held(stored).items())
+
+
+def wrote(values: dict[str, float], vdd: float, stored: int) -> bool:
+    return all(level(values[node], vdd) == want for node, want in held(1 - stored).items())
+
+
+def _env(name: str) -> str:
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SpiceError(f"{name} is not set")
+    return value
+
+
+def _file(name: str) -> Path:
+    path = Path(_env(name))
+    if not path.is_file():
+        raise SpiceError(f"{name}: no file {path}")
+    return path.resolve()
+
+
+def _supply() -> float:
+    text = _env("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and 0 < vdd < 5):
+        raise SpiceError(f"SIGNOFF_VDD {text!r} is no supply voltage")
+    return vdd
+
+
+def check_ports(netlist: Path) -> None:
+    # Join continuation lines first, because an extracted .subckt line may be wrapped.
+    text = re.sub(r"\n\s*\+", " ", netlist.read_text(errors="replace"))
+    found = re.findall(rf"^\s*\.subckt\s+{CELL}\s([^\n]*)", text, re.I | re.M)
+    if len(found) != 1:
+        raise SpiceError(f"{netlist}: expected one .subckt {CELL}, found {len(found)}")
+    ports = [word.upper() for word in found[0].split() if "=" not in word and word.lower() != "params:"]
+    if tuple(ports) != PORTS:
+        raise SpiceError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+
+
+def pulse(vdd: float, raised: bool, inverted: bool) -> str:
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    if not raised:
+        return f"{low:g}"
+    return f"PULSE({low:g} {high:g} {START:g}n {EDGE:g}n {EDGE:g}n {WIDTH - EDGE:g}n {10 * STOP:g}n)"
+
+
+def copy_lines(case: Case, vdd: float) -> list[str]:
+    name = case.name
+    lines = [f"* {case.describe()}",
+             f"Vvdd_{name} vdd_{name} 0 {vdd:g}",
+             f"Vvss_{name} vss_{name} 0 0",
+             f"Vd_{name} d_{name} 0 {(1 - case.stored) * vdd:g}"]
+    for k in (0, 1):
+        raised = k in case.copies
+        lines += [f"Vg{k}_{name} g{k}_{name} 0 {pulse(vdd, raised, False)}",
+                  f"Vg{k}n_{name} g{k}n_{name} 0 {pulse(vdd, raised, True)}"]
+    lines.append(f"X{name} d_{name} g0_{name} g0n_{name} g1_{name} g1n_{name} "
+                 f"q0_{name} q1_{name} vdd_{name} vss_{name} {CELL}")
+    start = held(case.stored)
+    lines.append(".ic " + " ".join(f"v(x{name}.{node})={start[node] * vdd:g}" for node in NODES[:4]))
+    return lines
+
+
+def deck(corner: str, header: Path, netlist: Path, vdd: float) -> str:
+    lines = [f"* {CELL} gate copy writes at {corner}, VDD = {vdd:g} V",
+             f'.include "{header}"',
+             f'.include "{netlist}"']
+    for case in CASES:
+        lines += [""] + copy_lines(case, vdd)
+
+    # Read every node at the end of the run
+    lines += ["", ".control", f"tran {STEP:g}n {STOP:g}n 0 {STEP:g}n"]
+    for case in CASES:
+        for node in NODES:
+            probe = f"x{case.name}.{node}" if node.startswith("x") else f"{node}_{case.name}"
+            lines.append(f"meas tran {case.name}_{node} find v({probe}) at={STOP:g}n")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def readings(text: str) -> dict[str, dict[str, float]]:
+    """Case -> node -> volts at the end, from ngspice's output; a missing, doubled or unreadable line raises."""
+    values: dict[str, dict[str, float]] = {}
+    for case in CASES:
+        values[case.name] = {}
+        for node in NODES:
+            name = f"{case.name}_{node}"
+            found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.I | re.M)
+            if len(found) != 1:
+                raise SpiceError(f"expected one line '{name} = number' in ngspice's output, found {len(found)}")
+            try:
+                volts = float(found[0])
+            except ValueError:
+                volts = math.nan
+            if not math.isfinite(volts):
+                raise SpiceError(f"cannot read a voltage from '{name} = {found[0]}'")
+            values[case.name][node] = volts
+    return values
+
+
+def figures(values: dict[str, dict[str, float]], vdd: float, corner: str) -> dict[str, int]:
+    single = both = 0
+    for case in CASES:
+        result = values[case.name]
+        if len(case.copies) == 1:
+            hit = changed(result, vdd, case.stored)
+            single += hit
+            verdict = "changed" if hit else "kept"
+        else:
+            hit = wrote(result, vdd, case.stored)
+            both += hit
+            verdict = "written" if hit else "not written"
+        volts = " ".join(f"{node}={result[node]:.3f}" for node in NODES)
+        print(f"latch_a1 {corner}: {case.describe()}: {volts} V, {verdict}", file=sys.stderr)
+    return {"single_copy_changes": single, "both_copy_writes": both}
+
+
+def measure() -> dict[str, int]:
+    folder = _env("SIGNOFF_DIR")
+    corner = _env("SIGNOFF_CORNER")
+    header, netlist = _file("SIGNOFF_HEADER"), _file("SIGNOFF_NETLIST")
+    vdd = _supply()
+    check_ports(netlist)
+
+    print(f"latch_a1 {corner}: {len(CASES)} cases in one deck, {STOP:g} ns each", file=sys.stderr)
+    text = run(folder, deck(corner, header, netlist, vdd), "latch_a1")
+    return figures(readings(text), vdd, corner)
+
+
+def main() -> int:
+    try:
+        results = measure()
+    except (SpiceError, OSError) as error:
+        print(f"latch_a1: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

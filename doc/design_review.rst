@@ -1,0 +1,202 @@
+=============
+Design review
+=============
+
+The architecture was reviewed twice, and the change made for the second review was reviewed once
+more. The first review (findings D1 to D11) looked for faults in ordinary operation, in limits and
+mode changes, and in the budgets. The second found three upset cases that the plan let through
+(R1 to R3). The review of the change (findings A1 to A5) worked cases through the changed plan and
+backed A1 and A2 with short ngspice runs of an ideal-driven DICE on the kit's models. Those runs
+support the plan and are not sign-off. Every fix is now part of the architecture, which names each
+finding where it applies.
+
+The table gives each finding's failing case, its severity, its fix and the test or run that covers
+it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
+it breaks a time budget or a test, and low where a rule or limit had no effect. A row that waits
+names the item of the architecture, section 14, that builds its test, and that part stands in
+``signoff/pending`` until then. You can read that file to see what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The enable latch was open while CLK was high. A WE change just after a rising edge cut CK
+       into a runt or raised it mid-phase, so D was written early.
+     - high
+     - The latch is transparent while CLK = 0 (G = !CLK from ``dhs_clkdrv_sp``) and holds WE for
+       the whole high phase. WE has a setup and a hold against rising CLK.
+     - Waits for item 6. The bank bench toggles WE 0.1 ns after every edge in both directions
+       (rows ``bank_function`` and ``bank_clock_runts`` at tt, ss and ff).
+   * - D2
+     - The kit's ``.spiceinit`` spells its model paths from ``$PDK_ROOT/$PDK``, and ``$PDK`` is
+       sky130A on these machines. No ``sg13_lv_nmos`` model loaded, so every deck failed.
+     - high
+     - Every run folder gets the project's own ``.spiceinit``, with the kit's OSDI paths spelled
+       from ``$PDK_ROOT/ihp-sg13g2`` and one thread. ``$PDK`` is never read.
+     - ``tests/test_spice.py`` runs a one-transistor deck through it with ``PDK=sky130A`` and with
+       PDK unset. The report "ngspice set-up: the sign-off tool's header and ours" compares the
+       header once with the one ``signoff`` writes.
+   * - D3
+     - The kit's stream map holds metals, vias and text only, and matches Metal1 pin on 8/0 and
+       8/2. A loader that used the map alone failed on the first front-end layer or drew pins on
+       the drawing layer.
+     - high
+     - Every layer is read by name and purpose from the kit's layer properties and checked against
+       the stream map where both list it. A missing, doubled or disagreeing name is an error.
+     - ``tests/test_tech.py`` refuses ``Metal9.drawing`` by name, a garbled ``.lyp`` and the kit
+       ``nokit``, and reads ``Metal1.pin`` as 8/2.
+   * - D4
+     - Every ptap ties the one p-substrate, so two grounds for the bank extract as one net and the
+       block's LVS fails.
+     - high
+     - VSS is one net. The quiet ground is its own metal path, star-joined to the block's VSS at
+       the block's supply pin. VDD may be its own net because the NWell isolates it.
+     - The rule is written in the slice template, section Rails and supply straps. The block's LVS
+       waits for item 12.
+   * - D5
+     - Mirrored PMOS rows face each other across the ntap band only 0.72 to 0.9 um apart, so a
+       pair split between the two halves could flip together at 1000 fC. The pair list had no
+       source inside a ``signoff`` run.
+     - high
+     - Every drain of one net of a sensitive pair lies at least 2.0 um from every drain of the
+       other. Each latch uses four x bands, every cell has a column budget, and each cell's pair
+       list is committed beside its CDL.
+     - ``dhs_latch_dice`` is drawn in four x bands. Its X0 and X2 drains are 2.55 um apart and
+       its X1 and X3 drains 2.615 um, read from the layout by KLayout's net extraction
+       (slice template, section The DICE latch). Its neighbouring nodes are 1.02 um apart, an
+       open row in ``signoff/pending`` until the double-strike runs of item 5 rule on them.
+       ``dhs_endtap`` meets its budget of 2 X (7.7112 um²). The spacing bench rows
+       (``*_pair_spacing``, min 2.0 um) and ``*_unlisted_pairs`` (max 0) wait for item 5.
+   * - D6
+     - Fault 3 narrowed a local boundary off the 0.51 um grid. The builder refused it, so the
+       fault run crashed instead of failing a check.
+     - medium
+     - The fault keeps the outline on grid and moves the template's dummy GatPoly to 0.175 um from
+       the next gate. The grid check covers outlines and origins.
+     - ``tests/test_grid.py`` tests the grid check, and fault 4 (``template_off_grid``) is caught
+       by the ``faults`` check of ``signoff``. Fault 3 is the ``[[fault]]`` ``local_boundary_gat`` in
+       ``signoff/dhs.toml``. ``dhs_latch_dice`` uses the local boundary, and the faults check
+       of ``signoff run signoff/dhs.toml`` (2026-12-19) saw its drc fail. The lvs half of fault 1
+       is the ``[[fault]]`` ``cut_cross_couple``, caught by lvs in the same run. The strike half
+       of fault 1 waits for item 5.
+   * - D7
+     - Characterisation alone took about 56 min on 2 cores, and a whole landing 105 to 115 min
+       against a budget of 60.
+     - medium
+     - The budget is set on 2 cores and measured under ``taskset -c 0,1``. Each copy starts from
+       ``.ic`` and runs about 2.5 ns, bisection takes 6 steps, and constraint tables shrink to
+       2 × 2 if the time is still over.
+     - The report "CI time, measured on 2 cores" holds the stage table for item 1. The
+       characterisation stage waits for item 4.
+   * - D8
+     - The strike study as written needed 2,760 transients a landing. The scan flop's deck alone
+       took 69 min in one thread.
+     - medium
+     - Each node and pair gets one run at the 1000 fC ceiling. Bisection is kept for the kit's
+       flop and the DFF-R pairs, and the PWL pulse's step cap is checked once against 1 ps.
+     - Waits for item 5 (the strike bench times in the CI table, and the 1 ps comparison in the
+       hardening report).
+   * - D9
+     - A characterised Liberty for ``dhs_bank8`` (about 370 devices) cost about 225 CPU-min, and
+       ``signoff`` would have re-simulated every bit.
+     - medium
+     - The bank gets no characterised Liberty. Its own configuration of the analog kind runs the
+       drawn checks, function and noise, and OpenSTA times its netlist from the cells' Liberty.
+       ``write_timing_model`` gives the macro view.
+     - Waits for item 6 (``signoff run signoff/dhs_bank.toml`` and the OpenSTA timing report).
+   * - D10
+     - The first layout issue held about 30 PCells, the slice, the rings and two cells, which is
+       about 8 hours of work.
+     - medium
+     - The issues are cut as in the architecture, section 14. The first ends at ``dhs_endtap``
+       and the CI skeleton.
+     - Item 1 ended at ``dhs_endtap`` and the CI skeleton, and CI runs
+       ``signoff run signoff/dhs.toml`` on it. Every later item lands through ``signoff run``.
+   * - D11
+     - The TMR noise limits (0.5 and 0.6) were looser than the row limits times three, so they
+       never bound.
+     - low
+     - The limits are tightened to 0.33 and 0.5, consistent with the row limits.
+     - Waits for item 7 (locked rows ``noise_peak_vs_tmr`` and ``noise_charge_vs_tmr``).
+   * - R1
+     - With WE = 0 held, CLK = 1 and D ≠ Q, a 1000 fC strike on the node that drives the enable
+       latch's output holds it wrong for about 0.2 ns. CK pulses and every slave takes D, while
+       the latch itself keeps its state and counts no upset.
+     - high
+     - The latch brings out two like-valued outputs (Q0 = !X1 and Q1 = !X3, each from its own
+       inverter). Each copy of ``dhs_clkdrv_sp`` combines them in a C-element ahead of the clock
+       AND, so its enable changes only when both agree.
+     - ``dhs_latch_dice`` has the two outputs, and its ``logic`` check passes at tt and ss
+       (``signoff run signoff/dhs.toml``, 2026-12-19). The C-element comes with ``dhs_clkdrv_sp`` (item 3b), and the bank
+       strike row ``strike_enable_latch`` (max 0) waits for item 6.
+   * - R2
+     - A 1000 fC strike on the CK driver raises CK for about 0.15 ns while the bank idles, and
+       every slave opens onto a master that holds D. A low pulse on one shared RESET_B clears
+       every latch.
+     - high
+     - Clock and reset come in two independently driven copies. Each copy reaches one DICE node,
+       not two (copy 0 reaches X0, copy 1 reaches X2), as A1 found. A write or a clear needs both
+       copies, and a glitch on one is undone by the other three nodes.
+     - Waits for item 6 (bank bench row ``strike_shared_nets``, max 0, on the cut-down bank),
+       which needs ``dhs_clkdrv_sp`` from item 3b.
+   * - R3
+     - While CK = 1 the slave is open. A strike on a master node just before CK falls drives two
+       like-valued slave nodes wrong together, and the slave closes on them before the master
+       recovers.
+     - high
+     - One master node reaches one slave node, through a clocked inverter (S0 ← !M1 on copy 0,
+       S2 ← !M3 on copy 1, see A2). The strike bench also strikes every master node 0.1 ns before
+       each closing clock edge.
+     - Waits for item 5 (row ``dffr_edge_strike_upsets``, max 0, pending as
+       ``plan:spec:dffr_edge_strike_upsets``).
+   * - A1
+     - Each copy reached two neighbouring DICE nodes (X0 and X1, X2 and X3). Forcing such a pair
+       writes the cell in one data direction, so one glitching clock, G or reset copy wrote or
+       cleared every bit that way.
+     - high
+     - Access is only through the like-valued pair, one node per copy (copy 0 reaches X0, copy 1
+       reaches X2). X1 and X3 have no access device. RESET0_B forces X0 and RESET1_B forces X2.
+     - The bench rows ``latch_a1_single_copy`` (0 changed states) and ``latch_a1_both_copies``
+       (2 writes of 2) pass at tt and ss on the extracted latch, and its ``logic`` check passes
+       (``signoff run signoff/dhs.toml``, 2026-12-19). The flop waits for item 3, and the bank strike rows for item 6.
+   * - A2
+     - Master node Xi fed slave node Xi through a transmission gate, so the transfer was a fight
+       between two equal latches. No size that was tried wrote at tt, ss and ff alike.
+     - high
+     - Clocked inverters write the slave from master nodes (S0 ← !M1 on copy 0, S2 ← !M3 on
+       copy 1), so each slave node is written by a driver.
+     - Waits for item 3 (``logic`` check of ``dhs_dffr_dice`` at tt and ss) and item 6 (bank
+       function rows at tt, ss and ff).
+   * - A3
+     - Nothing kept the two copies apart. CK0's drain could face CK1's across the ntap band
+       0.72 um away, so one strike glitched both copies and wrote the word.
+     - high
+     - Copy nets are sensitive pairs, with every drain of one copy's net at least 2.0 um from the
+       other copy's, and the pair lists hold them. The clock driver's copies sit side by side, and
+       the block's two reset drivers are placed at least 2.0 um apart.
+     - Waits for item 5 (spacing bench rows over every pair list, copy-net pairs included) and
+       item 12 (the distance between the block's reset drivers).
+   * - A4
+     - The bank strike bench as planned needed about 170 to 180 full-bank transients, which took
+       34 to 105 min on 2 cores by itself.
+     - medium
+     - The strikes run on a cut-down bank, about 2.5 ns a run. It holds the enable latch, the
+       clock driver and the two flops nearest it, one in each data direction, and the other six
+       flops as extracted load.
+     - Waits for item 6. The bank strike stage is measured in the CI time report before the bank
+       lands.
+   * - A5
+     - An enable flop built as Q ← E ? D : Q with a hold multiplexer let a strike on the slave
+       node that drives Q, 0.1 ns before CK rises, reach the open master, which stored it.
+       Strikes at a steady clock level miss this.
+     - high
+     - E gates the master's access on each copy, and no hold multiplexer feeds Q back. Every flop
+       is also struck before each closing clock edge.
+     - Waits for item 5 (rows ``*_edge_strike_upsets``, max 0, of the hardening study). The
+       enable and scan flops come with items 8 to 10.

@@ -16,6 +16,9 @@ templates). The kit's cells are references for area, delay and power; none is co
 
 Both do all set-up on a fresh machine of this kind. CI runs `.ci/run`, which also installs the
 Debian packages the Makefile calls, runs `make test`, prints `signoff/pending` and a stage time table.
+Each stage of `make test` runs through `.ci/stage NAME COMMAND...`, which appends the stage's name,
+seconds and exit code to `build/stage-times.txt`. The table is kept as `build/ci-time.md`. CI passes
+with an empty HOME.
 
 ## What the project needs on the machine
 
@@ -23,9 +26,34 @@ Debian packages the Makefile calls, runs `make test`, prints `signoff/pending` a
   line is the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item
   stands in `signoff/pending` with its reason: the library is not signed off then.
 - ngspice 45 with the kit's OSDI models, Magic and Netgen (used by `signoff`), KLayout.
-- `$PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `$PDK` is not read.
+- `$PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `$PDK` is never read, because on these
+  machines it names sky130A, and the kit's own `.spiceinit` spells its model paths from
+  `$PDK_ROOT/$PDK`, so it would load no model.
 - The locked limits under `signoff/*.limits.toml` are equal copies of the project's lock, which
   `signoff run` compares itself.
+
+## Simulation and benches
+
+Every ngspice run of the project (`dhs/spice.py`) takes place in its own folder, which gets the
+project's `.spiceinit`. It loads the kit's four OSDI models by whole path from
+`$PDK_ROOT/ihp-sg13g2` and sets one thread. ngspice reads the `.spiceinit` of its working folder in
+preference to one in `$SPICE_USERINIT_DIR` or `$HOME`, so no other is read and each model loads
+once, also under `signoff`. The report "ngspice set-up: the sign-off tool's header and ours" compares
+the two set-ups.
+
+`signoff` runs a command bench from the project's root, once per corner, with `SIGNOFF_DIR`,
+`SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_VDD` set. The header from `signoff` brings the
+model libraries, `.temp` and `.param vdd`.
+
+| bench | cell | prints | what it is |
+|---|---|---|---|
+| `benches/endtap.py` | `dhs_endtap` | `supply_leak_nA` | DC current from VDD through the cell to VSS, in nA, with VDD at the corner's supply and VSS at 0 |
+| `benches/latch_a1.py` | `dhs_latch_dice` | `single_copy_changes`, `both_copy_writes` | the latch holding against D while one G copy alone opens for 1 ns (each copy, both stored values), and while both copies open together |
+
+On a missing input, an ngspice error or an output line it cannot read, the bench exits 1 and prints
+no figure. Note that the extracted `dhs_endtap` holds no NWell-to-substrate junction, so
+`supply_leak_nA` reads 0. The row `plan:bench:endtap_well_junction` in `signoff/pending` keeps this
+open.
 
 ## Layout of the repository
 
@@ -33,10 +61,10 @@ Debian packages the Makefile calls, runs `make test`, prints `signoff/pending` a
 |---|---|
 | `tech/sg13g2.yaml` | layer names, grids and via templates; numbers are read from the kit at load time |
 | `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice.py` (slice template), `lef.py`, `spice.py` |
-| `cells/<cell>/` | each cell's generator, CDL (written as source), committed LEF |
+| `cells/<cell>/` | each cell's generator, CDL (written as source), Verilog model, committed LEF |
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | `dhs.toml`, the locked limits, `pending` (every unmet figure and every part of the plan not built yet) |
-| `docs/` | `slice-template.md` (the slice's numbers), `design-review.md` (findings and what covers each) |
+| `doc/` | `slice-template.md` (the slice's numbers, the technology loader and the LEF writer), `design_review.rst` (each review finding, its severity, its fix and what covers it) |
 | `reports/` | short generated reports, each naming the run that made it |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` deliberate test bugs |
 

@@ -1,0 +1,172 @@
+# The slice template
+
+The numbers of every slice, fixed against the kit's KLayout DRC deck (main and extra rules) for
+what `dhs_endtap` draws; rule values are the deck's own (its JSON value file), read by name in
+`dhs/tech.py`. Source: `dhs/slice.py` (`SliceTemplate`), `dhs/primitives.py`, `tech/sg13g2.yaml`.
+`dhs_endtap` and `dhs_latch_dice` are drawn to it and pass the drc, lvs, pex and lef checks of
+`signoff run signoff/dhs.toml` (run of 2026-12-19 by `make test`).
+
+All figures in um. Y is measured from the slice's bottom edge.
+
+## Size
+
+- Height: 18 Y = 7.56 (Y = 0.42, the kit's Metal1 track pitch).
+- Width: a whole number of X (X = 0.51, the contacted poly pitch: GatPoly 0.13 + 2 × Cnt.f 0.11 +
+  Cont 0.16). The builder refuses an outline or an instance origin off these grids and snaps nothing.
+- Every shape lies inside the prBoundary (189/4, `prBoundary.boundary`). Each slice is a block
+  (LEF CLASS BLOCK) and passes the kit's DRC alone.
+
+## Tracks
+
+| layer | direction | width | centres | use |
+|---|---|---|---|---|
+| Metal1 | horizontal | 0.16 | k × 0.42, k = 0 … 18 | cell wiring; free tracks 2–8 and 10–16 |
+| Metal2 | vertical | 0.20 | (k + ½) × 0.51 | signal pins (D at the bottom edge, Q at the top), supply stacks |
+| Metal2 (thick) | vertical | 0.62 | 0.51 + k × 1.02 | power straps where a slice needs them |
+| Metal3 | horizontal | 0.20 | k × 0.42 | bank nets (CK, CKB, G, GB, RESET_B, WE): free tracks 3–7 and 11–15 |
+
+No vertical track lies on a slice's side. Via1 and Via2 are placed only at a crossing of their
+grid's two track sets (route_M1_M2_thin, route_M1_M2_thick, route_M2_M3).
+
+## Rails and supply straps (D4)
+
+| net | Metal1 rail | Metal3 strap | vias (Metal1/Metal3 track) |
+|---|---|---|---|
+| VSS, bottom | 0 – 0.54 | 0 – 0.92 | track 1 (y = 0.42) |
+| VDD, middle | 3.63 – 3.93 (0.30) | 3.28 – 4.28 (1.00) | track 9 (y = 3.78) |
+| VSS, top | 7.02 – 7.56 | 6.64 – 7.56 | track 17 (y = 7.14) |
+
+- Rails and straps run from side to side, so abutted slices join them.
+- The VSS rail covers the Via1 pad on track 1 (0.315–0.525, V1.c1 end cap) and keeps M1.e (0.22,
+  a line over 0.3 wide) to Metal1 track 2. The VDD rail is 0.30 wide, so M1.b (0.18) applies to
+  tracks 8 and 10, which stay free (0.19 clear).
+- The straps are as wide as M3.e (0.24) to the nearest free Metal3 track allows: VSS to track 3,
+  VDD to tracks 7 and 11.
+- Each slice joins strap and rail by Via1 + Via2 stacks on one Metal2 column, with at least
+  M2.d (0.144 um²) of Metal2 (0.20 × 0.72 at a lone stack).
+- The LEF's supply pins are the Metal3 straps; the Metal1 rails are OBS and are never shared with
+  rows outside the bank.
+- Quiet supply: VSS is one net with the substrate. Every ptap in the die ties the one p-substrate,
+  which the kit's LVS and Magic extract as one net, so a second ground would short to it. The
+  bank's quiet ground is its own metal path (straps, stacks, rails), star-joined to the block's VSS
+  at the block's supply pin. VDD may be its own net: the NWell isolates it.
+
+## Wells, implants and tap bands
+
+- NWell: 1.75 – 5.81, side to side, one well across both PMOS rows.
+- ptap bands (ptap1 regions) under each VSS rail: Activ 0.105 – 0.405 (half of Act.b from the
+  edge, so a block may abut above or below), contacts 0.175 – 0.335 at each X column's centre,
+  pSD 0 – 0.435 side to side (pSD.c1 0.03 beyond the Activ). Mirrored at the top.
+- ntap band (ntap1 region) under the VDD rail: Activ 3.63 – 3.93, contacts 3.70 – 3.86, no pSD.
+- At a slice's sides (the tap rows' left and right boundaries) the band Activ stops short: a ptap
+  band by 0.105 (half of Act.b; pSD runs on to the edge), an ntap band by NW.e 0.24 (the NWell ends
+  at the slice's side). Each slice passes DRC alone, and abutted bands keep Act.b between them.
+  The rails join across the gap. The kit's DRC found NW.e and pSD.c1 errors in a first draw with
+  bands to the very edge, which is why.
+- Tap policy: every slice has all three bands, so every MOS row's Activ (below) is within 1.6 of a
+  tie band (LU.a and LU.b allow 20). `dhs_endtap` adds vertical tap columns: a ptap column from each VSS band up to
+  NW.f (0.24) short of the NWell, and an ntap column through the NWell, NW.e inside it, each with
+  contacts under a Metal1 column joined to its rail.
+- Nothing but bands (NWell, pSD), rails and straps comes nearer than half a spacing rule to a side
+  edge; no Activ nearer than half of Act.b to the top or bottom edge.
+
+## MOS rows
+
+A half of the slice holds one NMOS row next to its VSS rail and one PMOS row next to the VDD rail.
+Every MOS primitive is 5 Y (2.10) tall, measured from its rail line (0 and 7.56 for NMOS, 3.78 for
+PMOS) towards the gap between the rows, so the two outlines of a half overlap by 1 Y in the gap,
+where the gate contacts of both rows lie. The upper half places the same primitives mirrored.
+
+| row | Activ band, from the rail line | why | finger width |
+|---|---|---|---|
+| NMOS | 0.735 to 1.44 | ptap pSD top 0.435 plus pSD.j 0.30; NW.d 0.31 below the NWell edge | 0.30 to 0.70 |
+| PMOS | 0.48 to 1.72 | half the ntap band 0.15, pSD.d1 0.03 and pSD.i 0.30; NW.c 0.31 inside the NWell | 0.30 to 0.97 |
+
+- Each finger's Activ starts at the band's low edge and grows by its width (a multiple of 0.01).
+  A width off that grid, or one whose Activ or gate contact leaves the band or the outline, is
+  refused with an error that names the template and the width.
+- Source and drain contacts lie at column centres, centred in the finger at Cnt.b spacing, under a
+  0.16 Metal1 strap with M1.c1 end caps. Gates lie on column edges, so every source/drain column
+  is on a Metal2 track.
+- A gate contact lies on the first Y track that keeps Cnt.e (0.14) from the finger's Activ and
+  M1.b (0.18) from the straps' Metal1. For the widths used so far this is 1.68 (NMOS, every width;
+  PMOS from 0.57) or 1.26 (PMOS up to 0.56). The contact sits over the column beside the gate, or
+  one column further (reach 2), joined to the gate by a GatPoly bar.
+- The gate's far end caps the Activ by Gat.c (0.18), which keeps Gat.d from the tap bands.
+- PMOS rows draw pSD from 0.18 to 2.03 from their rail line, side to side: pSD.d1 (0.03) short of
+  the ntap Activ and Cnt.g1 (0.09) clear of its contacts, and out to the NWell edge.
+
+| primitive | width | contents |
+|---|---|---|
+| `mos_boundary` (left, right) | 1 X | no Activ, so a row's diffusion stays 0.51 from the slice's side |
+| `mos_local_boundary` | 1 X | a diffusion break with a dummy GatPoly line at its centre (Gat.e 0.09 um² at least) |
+| `mos_space` | 1, 2 or 4 X | nothing but the row's implant |
+| `mos_nf1` (gate left or right, reach 1 or 2) | 2 or 3 X | one finger |
+| `mos_nf2` | 3 X | two fingers, gates joined over the middle column |
+| `mos_stack` | 3 X | two fingers in series, the middle diffusion uncontacted |
+| `mos_dummy` | 3 X | two fingers with gates and diffusions joined on Metal1 |
+| `mos_tap` | 2 X | a body tie in the row, pSD keeping pSD.j and pSD.d from its neighbours |
+
+Templates that abut share their edge columns' diffusion, which then is one net. A local boundary
+or a space between two cores breaks the diffusion.
+
+## Node separation and the column budget (D5)
+
+- Every drain diffusion of one net of a sensitive pair lies at least 2.0 from every drain
+  diffusion of the other, edge to edge (locked rows `*_pair_spacing`, min 2.0 um). Mirrored PMOS
+  rows face each other across the ntap band only 0.72 – 0.9 apart, so "different halves" is not
+  enough: each DICE latch uses four x bands, node i's NMOS and PMOS in band i, at least 2.0 between
+  bands, with inverters, access devices and dummies in the gaps.
+- Column budget at 7.56 height: `dhs_dffr_dice` ≤ 27 X (104.1 um²), `dhs_latch_dice` ≤ 19 X,
+  `dhs_clkdrv_sp` ≤ 18 X, `dhs_endtap` ≤ 2 X. `dhs_bank8` is then 257 X = 990.9 um².
+
+| cell | width | area (signoff figure) |
+|---|---|---|
+| `dhs_endtap` | 2 X (1.02) | 7.7112 um² |
+| `dhs_latch_dice` | 15 X (7.65) | 57.834 um² |
+
+## The DICE latch
+
+`dhs_latch_dice` holds the DICE ring in its lower half and the access gates and output inverters in
+its upper half. Node i's NMOS and PMOS lie in band i, the bands in order X0, X1, X2, X3 from left to
+right, so the like-valued nodes are one band apart. The access gates sit above X0 and X2, the
+output inverters above X1 and X3, each on the column of the node it reads or writes, so its Metal2
+link to the ring runs straight down. The ring's four nodes cross on Metal3 tracks 4 to 7 of the
+lower half, which the LEF lists as obstructions. D is a Metal3 pin on track 15, and the other
+signal pins are Metal2 segments in the upper half, so a bank can reach them on Metal3 tracks 11 to 14.
+
+| drains | least edge-to-edge distance |
+|---|---|
+| X0 and X2 | 2.55 |
+| X1 and X3 | 2.615 |
+| Q0 and Q1 | 2.615 |
+| neighbouring nodes (X0 and X1, X1 and X2, X2 and X3) | 1.02 |
+
+The distances were read from `build/gds/dhs_latch_dice.gds` with KLayout's net extraction
+(Activ less GatPoly, joined through Cont and the metals), on 2026-12-19. The spacing bench takes
+this over when it is built.
+
+## Technology and views
+
+Every layer is named in `tech/sg13g2.yaml` as the kit names it, by layer and purpose
+(`Activ.drawing`, `Metal1.pin`, `prBoundary.boundary`), and no layer number is typed in the
+project. The loader (`dhs/tech.py`) reads each number at load time from the kit's layer properties
+(`sg13g2.lyp`) and checks it against the stream map (`sg13g2.map`) wherever the map lists the same
+layer and purpose. A name that is missing, listed twice with different numbers, or different in the
+two files is an error that names it. The kit files are given under `files` in the YAML, relative to
+`$PDK_ROOT/ihp-sg13g2`, and the YAML's physical resolution must equal the kit's grid.
+
+The LEF writer (`dhs/lef.py`, run by `make lef`) makes each cell's abstract from its layout and CDL.
+
+| LEF item | taken from |
+|---|---|
+| SIZE | the prBoundary |
+| CLASS | BLOCK for every cell |
+| PIN | each pin shape on Metal2 or Metal3, named by the one label inside it |
+| DIRECTION | the cell's `*.PININFO` line in the CDL (I, O or B) |
+| USE | POWER for VDD, GROUND for VSS, SIGNAL for every other pin |
+| OBS | every other Metal1, Metal2 and Metal3 shape |
+
+The writer stops with an error if a pin shape carries no label or more than one, if a port of the
+subcircuit is missing from its `*.PININFO` line, or if the labelled pins and the ports differ. You
+can write one LEF by hand with `python3 -m dhs.lef CELL.gds CELL.cdl OUT.lef`.
