@@ -8,29 +8,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, run  # noqa: E402
+from dhs.spice import SpiceError, bench_env, bench_file, run  # noqa: E402
 
 CELL = "dhs_endtap"
 _LEAK = re.compile(r"^leak_na\s*=\s*(\S+)\s*$", re.I | re.M)  # ngspice's print writes the name in lower case
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise SpiceError(f"{name} is not set")
-    return value
-
-
-def _file(name: str) -> Path:
-    path = Path(_env(name))
-    if not path.is_file():
-        raise SpiceError(f"{name}: no file {path}")
-    return path.resolve()
-
-
 def measure() -> float:
-    folder, header, netlist = _env("SIGNOFF_DIR"), _file("SIGNOFF_HEADER"), _file("SIGNOFF_NETLIST")
-    vdd = float(_env("SIGNOFF_VDD"))
+    folder, header, netlist = bench_env("SIGNOFF_DIR"), bench_file("SIGNOFF_HEADER"), bench_file("SIGNOFF_NETLIST")
+    vdd = float(bench_env("SIGNOFF_VDD"))
     # i(Vdd) is the current into the source's + node from outside, so leakage out of VDD is -i(Vdd).
     deck = f"""* {CELL} supply leakage at {os.environ.get('SIGNOFF_CORNER', '?')}, VDD = {vdd} V
 .include "{header}"

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, run  # noqa: E402
+from dhs.spice import SpiceError, bench_env, bench_file, run  # noqa: E402
 
 CELL = "dhs_latch_dice"
 PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
@@ -62,22 +62,8 @@ def wrote(values: dict[str, float], vdd: float, stored: int) -> bool:
     return all(level(values[node], vdd) == want for node, want in held(1 - stored).items())
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise SpiceError(f"{name} is not set")
-    return value
-
-
-def _file(name: str) -> Path:
-    path = Path(_env(name))
-    if not path.is_file():
-        raise SpiceError(f"{name}: no file {path}")
-    return path.resolve()
-
-
 def _supply() -> float:
-    text = _env("SIGNOFF_VDD")
+    text = bench_env("SIGNOFF_VDD")
     try:
         vdd = float(text)
     except ValueError:
@@ -177,9 +163,9 @@ def figures(values: dict[str, dict[str, float]], vdd: float, corner: str) -> dic
 
 
 def measure() -> dict[str, int]:
-    folder = _env("SIGNOFF_DIR")
-    corner = _env("SIGNOFF_CORNER")
-    header, netlist = _file("SIGNOFF_HEADER"), _file("SIGNOFF_NETLIST")
+    folder = bench_env("SIGNOFF_DIR")
+    corner = bench_env("SIGNOFF_CORNER")
+    header, netlist = bench_file("SIGNOFF_HEADER"), bench_file("SIGNOFF_NETLIST")
     vdd = _supply()
     check_ports(netlist)
 

@@ -273,15 +273,12 @@ class _Mos:
         cap = t.rule_dbu("M1.c1")
         self.box("Metal1.drawing", cx - cnt // 2, y0 - cap, cx + cnt // 2, y1 + cap)
 
-    def gate(self, boundary: int, pad_col: int | None):
+    def gate(self, boundary: int, pad_col: int):
         """A gate on the boundary before column `boundary`, its contact pad over column pad_col."""
         t = self.t
         half = t.rule_dbu("Gat.a") // 2
         gx = boundary * self.x
         bottom = self.low - t.rule_dbu("Gat.c")
-        if pad_col is None:
-            self.box("GatPoly.drawing", gx - half, bottom, gx + half, self.top + t.rule_dbu("Gat.c"))
-            return
         py, ph = pad_y(self.kind, self.w), _pad_half()
         px = self.centre(pad_col)
         self.box("GatPoly.drawing", gx - half, bottom, gx + half, py + ph)
@@ -376,12 +373,17 @@ class MosNf2(_MosPrimitive):
     part = "nf2"
 
     def produce_impl(self):
-        m = self.shapes(3)
+        self.draw(self)
+
+    @staticmethod
+    def draw(declaration) -> "_Mos":
+        m = declaration.shapes(3)
         m.activ(0, 2)
         for col in range(3):
             m.contacts(col)
         m.gate(1, 1)
         m.gate(2, 1)
+        return m
 
 
 class MosStack(_MosPrimitive):
@@ -402,12 +404,7 @@ class MosDummy(_MosPrimitive):
     part = "dummy"
 
     def produce_impl(self):
-        m = self.shapes(3)
-        m.activ(0, 2)
-        for col in range(3):
-            m.contacts(col)
-        m.gate(1, 1)
-        m.gate(2, 1)
+        m = MosNf2.draw(self)
         py = pad_y(self.kind, m.w)
         half = m.t.rule_dbu("Cnt.a") // 2
         m.box("Metal1.drawing", m.centre(0) - half, m.low, m.centre(2) + half, py + half)

@@ -1,7 +1,9 @@
 """Slice template"""
 from __future__ import annotations
 
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from dhs import grid as gridmod
 from dhs import tech as techmod
@@ -115,3 +117,17 @@ class Slice:
 
     def finish(self):
         return self.b.finish(self.width, self.height)
+
+
+def generate(name: str, build, argv: list[str]) -> None:
+    """A cell generator's command line: build the layout and write OUT.gds, or say why it was refused."""
+    from dhs.primitives import TemplateError
+    if len(argv) != 2:
+        sys.exit(f"usage: {argv[0]} OUT.gds")
+    out = Path(argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        layout = build()
+    except (gridmod.GridError, techmod.TechError, TemplateError) as exc:   # a refusal, in one line
+        sys.exit(f"{name}: refused: {exc}")
+    layout.write(str(out))

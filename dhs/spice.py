@@ -107,3 +107,19 @@ def run(folder: str | Path, deck: str, name: str = "deck") -> str:
         raise SpiceError(f"ngspice exit code {done.returncode} in {folder}; "
                          f"{'; '.join(found[:3]) or 'no error line'}; see {log}")
     return done.stdout
+
+
+def bench_env(name: str) -> str:
+    """A variable that signoff sets for a command bench; missing or empty is an error."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SpiceError(f"{name} is not set")
+    return value
+
+
+def bench_file(name: str) -> Path:
+    """A file named by a command bench's variable; it must exist."""
+    path = Path(bench_env(name))
+    if not path.is_file():
+        raise SpiceError(f"{name}: no file {path}")
+    return path.resolve()

@@ -6,10 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dhs.primitives import band_rows  # noqa: E402
-from dhs.slice import Slice          # noqa: E402
-from dhs.grid import GridError       # noqa: E402
-from dhs.tech import TechError, um   # noqa: E402
+from dhs.primitives import band_rows    # noqa: E402
+from dhs.slice import Slice, generate  # noqa: E402
+from dhs.tech import um                # noqa: E402
 
 NAME = "dhs_endtap"
 COLUMNS = 2
@@ -71,17 +70,5 @@ def build():
     return s.finish()
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit(f"usage: {argv[0]} OUT.gds")
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        layout = build()
-    except (GridError, TechError) as exc:   # a refusal, said in one line, not a crash
-        sys.exit(f"{NAME}: refused: {exc}")
-    layout.write(str(out))
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    generate(NAME, build, sys.argv)

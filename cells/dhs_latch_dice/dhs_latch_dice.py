@@ -1,15 +1,15 @@
 """dhs_latch_dice generator"""
 from __future__ import annotations
 
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dhs.grid import GridError                      # noqa: E402
-from dhs.primitives import TemplateError, contact_rows, pad_y  # noqa: E402
-from dhs.slice import Slice                          # noqa: E402
-from dhs.tech import TechError, um                   # noqa: E402
+from dhs.primitives import contact_rows, pad_y  # noqa: E402
+from dhs.slice import Slice, generate         # noqa: E402
+from dhs.tech import um                       # noqa: E402
 
 NAME = "dhs_latch_dice"
 COLUMNS = 15
@@ -53,7 +53,7 @@ SUPPLY_COLUMNS = (0, COLUMNS - 1)
 
 def snap(value: float) -> int:
     """Up to the kit's 5 nm grid."""
-    return -(-int(round(value * 2)) // 10) * 5 if value % 5 else int(value)
+    return 5 * math.ceil(value / 5)
 
 
 class Latch:
@@ -241,17 +241,5 @@ def build():
     return Latch().build()
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit(f"usage: {argv[0]} OUT.gds")
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        layout = build()
-    except (GridError, TechError, TemplateError) as exc:
-        sys.exit(f"{NAME}: refused: {exc}")
-    layout.write(str(out))
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    generate(NAME, build, sys.argv)
