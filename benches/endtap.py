@@ -1,17 +1,14 @@
 """Endtap supply leakage bench"""
 from __future__ import annotations
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, bench_env, bench_file, run  # noqa: E402
+from dhs.spice import SpiceError, bench_env, bench_file, printed, run  # noqa: E402
 
 CELL = "dhs_endtap"
-_LEAK = re.compile(r"^leak_na\s*=\s*(\S+)\s*$", re.I | re.M)  # ngspice's print writes the name in lower case
 
 
 def measure() -> float:
@@ -35,17 +32,8 @@ print leak_nA
 
 
 def figure(text: str) -> float:
-    """The one 'leak_na = number' line of ngspice's output, in nA; anything else raises."""
-    found = _LEAK.findall(text)
-    if len(found) != 1:
-        raise SpiceError(f"expected one line 'leak_na = number' in ngspice's output, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise SpiceError(f"cannot read the leakage from 'leak_na = {found[0]}'")
-    return value + 0.0  # -0.0 (no current at all) prints as 0
+    """The leakage in nA from ngspice's output; -0.0 (no current at all) prints as 0."""
+    return printed(text, "leak_na") + 0.0
 
 
 def main() -> int:

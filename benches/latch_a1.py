@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, bench_env, bench_file, run  # noqa: E402
+from dhs.spice import SpiceError, bench_env, bench_file, printed, run  # noqa: E402
 
 CELL = "dhs_latch_dice"
 PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
@@ -131,17 +131,7 @@ def readings(text: str) -> dict[str, dict[str, float]]:
     for case in CASES:
         values[case.name] = {}
         for node in NODES:
-            name = f"{case.name}_{node}"
-            found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.I | re.M)
-            if len(found) != 1:
-                raise SpiceError(f"expected one line '{name} = number' in ngspice's output, found {len(found)}")
-            try:
-                volts = float(found[0])
-            except ValueError:
-                volts = math.nan
-            if not math.isfinite(volts):
-                raise SpiceError(f"cannot read a voltage from '{name} = {found[0]}'")
-            values[case.name][node] = volts
+            values[case.name][node] = printed(text, f"{case.name}_{node}")
     return values
 
 

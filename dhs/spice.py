@@ -1,6 +1,7 @@
 """ngspice set-up"""
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -123,3 +124,17 @@ def bench_file(name: str) -> Path:
     if not path.is_file():
         raise SpiceError(f"{name}: no file {path}")
     return path.resolve()
+
+
+def printed(text: str, name: str) -> float:
+    """The one 'name = number' line of ngspice's output (print writes names in lower case)."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.I | re.M)
+    if len(found) != 1:
+        raise SpiceError(f"expected one line '{name} = number' in ngspice's output, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SpiceError(f"cannot read a number from '{name} = {found[0]}'")
+    return value

@@ -2,8 +2,7 @@
 Design review
 =============
 
-The architecture was reviewed twice, and the change made for the second review was reviewed once
-more. The first review (findings D1 to D11) looked for faults in ordinary operation, in limits and
+The shared design review of the architecture holds three sets of findings. The first review (findings D1 to D11) looked for faults in ordinary operation, in limits and
 mode changes, and in the budgets. The second found three upset cases that the plan let through
 (R1 to R3). The review of the change (findings A1 to A5) worked cases through the changed plan and
 backed A1 and A2 with short ngspice runs of an ideal-driven DICE on the kit's models. Those runs

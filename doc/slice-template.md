@@ -168,5 +168,5 @@ The LEF writer (`dhs/lef.py`, run by `make lef`) makes each cell's abstract from
 | OBS | every other Metal1, Metal2 and Metal3 shape |
 
 The writer stops with an error if a pin shape carries no label or more than one, if a port of the
-subcircuit is missing from its `*.PININFO` line, or if the labelled pins and the ports differ. You
-can write one LEF by hand with `python3 -m dhs.lef CELL.gds CELL.cdl OUT.lef`.
+subcircuit is missing from its `*.PININFO` line, or if the labelled pins and the ports differ. To write
+one LEF outside make, run `python3 -m dhs.lef CELL.gds CELL.cdl OUT.lef`.
