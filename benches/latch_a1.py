@@ -1,4 +1,4 @@
-"""Latch bench: one gate copy never writes the DICE latch, both copies do."""
+"""Latch access-copy bench"""
 from __future__ import annotations
 
 import math
