@@ -6,14 +6,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, bench_env, bench_file, printed, run  # noqa: E402
+from dhs.spice import bench_env, bench_file, bench_main, bench_vdd, printed, run  # noqa: E402
 
 CELL = "dhs_endtap"
 
 
 def measure() -> float:
     folder, header, netlist = bench_env("SIGNOFF_DIR"), bench_file("SIGNOFF_HEADER"), bench_file("SIGNOFF_NETLIST")
-    vdd = float(bench_env("SIGNOFF_VDD"))
+    vdd = bench_vdd()
     # i(Vdd) is the current into the source's + node from outside, so leakage out of VDD is -i(Vdd).
     deck = f"""* {CELL} supply leakage at {os.environ.get('SIGNOFF_CORNER', '?')}, VDD = {vdd} V
 .include "{header}"
@@ -36,15 +36,5 @@ def figure(text: str) -> float:
     return printed(text, "leak_na") + 0.0
 
 
-def main() -> int:
-    try:
-        value = measure()
-    except (SpiceError, ValueError) as error:
-        print(f"endtap: {error}", file=sys.stderr)
-        return 1
-    print(f"supply_leak_nA = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("endtap", lambda: {"supply_leak_nA": measure()}))

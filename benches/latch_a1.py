@@ -1,15 +1,13 @@
 """Latch access-copy bench"""
 from __future__ import annotations
 
-import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, bench_env, bench_file, printed, run  # noqa: E402
+from dhs.spice import SpiceError, bench_env, bench_file, bench_main, bench_vdd, printed, run  # noqa: E402
 
 CELL = "dhs_latch_dice"
 PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
@@ -60,17 +58,6 @@ def changed(values: dict[str, float], vdd: float, stored: int) -> bool:
 
 def wrote(values: dict[str, float], vdd: float, stored: int) -> bool:
     return all(level(values[node], vdd) == want for node, want in held(1 - stored).items())
-
-
-def _supply() -> float:
-    text = bench_env("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        vdd = math.nan
-    if not (math.isfinite(vdd) and 0 < vdd < 5):
-        raise SpiceError(f"SIGNOFF_VDD {text!r} is no supply voltage")
-    return vdd
 
 
 def check_ports(netlist: Path) -> None:
@@ -156,7 +143,7 @@ def measure() -> dict[str, int]:
     folder = bench_env("SIGNOFF_DIR")
     corner = bench_env("SIGNOFF_CORNER")
     header, netlist = bench_file("SIGNOFF_HEADER"), bench_file("SIGNOFF_NETLIST")
-    vdd = _supply()
+    vdd = bench_vdd()
     check_ports(netlist)
 
     print(f"latch_a1 {corner}: {len(CASES)} cases in one deck, {STOP:g} ns each", file=sys.stderr)
@@ -164,16 +151,5 @@ def measure() -> dict[str, int]:
     return figures(readings(text), vdd, corner)
 
 
-def main() -> int:
-    try:
-        results = measure()
-    except (SpiceError, OSError) as error:
-        print(f"latch_a1: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("latch_a1", measure))

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -124,6 +125,30 @@ def bench_file(name: str) -> Path:
     if not path.is_file():
         raise SpiceError(f"{name}: no file {path}")
     return path.resolve()
+
+
+def bench_vdd() -> float:
+    """The corner's supply from SIGNOFF_VDD; anything that is no supply voltage is an error."""
+    text = bench_env("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and 0 < vdd < 5):
+        raise SpiceError(f"SIGNOFF_VDD {text!r} is no supply voltage")
+    return vdd
+
+
+def bench_main(label: str, measure) -> int:
+    """Run a command bench: its figures on stdout as 'name = number', or exit 1 and print none."""
+    try:
+        figures = measure()
+    except (SpiceError, ValueError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def printed(text: str, name: str) -> float:

@@ -91,8 +91,8 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The budget is set on 2 cores and measured under ``taskset -c 0,1``. Each copy starts from
        ``.ic`` and runs about 2.5 ns, bisection takes 6 steps, and constraint tables shrink to
        2 × 2 if the time is still over.
-     - The report "CI time, measured on 2 cores" holds the stage table for item 1. The
-       characterisation stage waits for item 4.
+     - The report "CI time, measured on 2 cores" holds the stage table, last measured with the
+       latch (63 s in all). The characterisation stage waits for item 4.
    * - D8
      - The strike study as written needed 2,760 transients a landing. The scan flop's deck alone
        took 69 min in one thread.

@@ -48,6 +48,14 @@ LINKS = {3: 11, 6: 13, 9: 11, 12: 13}    # drain column -> upper Via1 track (acc
 
 PINS_M2 = [("G0_N", 1, 12), ("G0", 4, 14), ("Q0", 7, 12), ("G1", 8, 14), ("G1_N", 11, 12), ("Q1", 13, 12)]
 D_COLUMNS = (2, 10)                       # access gates' D, joined on the D track
+ACCESS_X = tuple(col for col, track in LINKS.items() if track == 11)
+OUTPUT_GATES = tuple(col for col, track in LINKS.items() if track == 13)
+OUTPUTS = tuple(col for name, col, _ in PINS_M2 if name.startswith("Q"))
+
+
+def source_columns(devices):
+    """The columns of a ring row's fingers that are not a node's drain."""
+    return [c for col, _, _, device in devices if device for c in (col, col + 1) if c not in LINKS]
 SUPPLY_COLUMNS = (0, COLUMNS - 1)
 
 
@@ -135,14 +143,14 @@ class Latch:
         s = self.s
         vss, half_vdd = um(s.t.vss_rail), um(s.t.vdd_rail) // 2
         (lo, _), _ = self.finger("nmos", RING_N, "lower")
-        for col in (2, 7, 8, 13):
+        for col in source_columns(LOWER_N):
             self.m1(col, vss, lo + 50)
         (_, hi), _ = self.finger("pmos", RING_P, "lower")
-        for col in (4, 5, 10, 11):
+        for col in source_columns(LOWER_P):
             self.m1(col, s.mid - half_vdd, hi - 50)
         (lo, _), _ = self.finger("pmos", OUT_P, "upper")
         (_, hi), _ = self.finger("nmos", OUT_N, "upper")
-        for col in (6, 12):
+        for col in OUTPUT_GATES:
             self.m1(col, s.mid + half_vdd, lo + 50)
             self.m1(col, s.height - vss, hi - 50)
 
@@ -150,15 +158,15 @@ class Latch:
         """Drain straps from NMOS to PMOS: the ring's nodes, the access gates' X side, the outputs."""
         (n_lo, _), _ = self.finger("nmos", RING_N, "lower")
         (_, p_hi), _ = self.finger("pmos", RING_P, "lower")
-        for col in (3, 6, 9, 12):
+        for col in LINKS:
             self.m1(col, n_lo - 50, p_hi + 50)
         (p_lo, _), _ = self.finger("pmos", ACCESS_P, "upper")
         (_, n_hi), _ = self.finger("nmos", ACCESS_N, "upper")
-        for col in (3, 9):
+        for col in ACCESS_X:
             self.m1(col, p_lo - 50, n_hi + 50)
         (p_lo, _), _ = self.finger("pmos", OUT_P, "upper")
         (_, n_hi), _ = self.finger("nmos", OUT_N, "upper")
-        for col in (7, 13):
+        for col in OUTPUTS:
             self.m1(col, p_lo - 50, n_hi + 50)
 
     def output_gates(self):
@@ -168,7 +176,7 @@ class Latch:
         _, p_pad = self.finger("pmos", OUT_P, "upper")
         _, n_pad = self.finger("nmos", OUT_N, "upper")
         gate_half = self.t.rule_dbu("Gat.a") // 2
-        for col in (6, 12):
+        for col in OUTPUT_GATES:
             cx = s.column_x(col)
             self.b.rect("GatPoly.drawing", cx - ph, p_pad - ph, (col + 1) * self.x + gate_half, n_pad + ph)
             self.m1(col, p_pad, n_pad)
