@@ -1,13 +1,13 @@
 """Latch access-copy bench"""
 from __future__ import annotations
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dhs.spice import SpiceError, bench_env, bench_file, bench_main, bench_vdd, printed, run  # noqa: E402
+from dhs import spice  # noqa: E402
+from dhs.spice import bench_main, end_measures, end_values, level, run  # noqa: E402
 
 CELL = "dhs_latch_dice"
 PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
@@ -19,9 +19,6 @@ EDGE = 0.02
 WIDTH = 1.0
 STOP = 2.5
 STEP = 0.005
-
-# A node between these shares of VDD holds no level
-LOW, HIGH = 0.2, 0.8
 
 
 @dataclass(frozen=True)
@@ -44,14 +41,6 @@ def held(stored: int) -> dict[str, int]:
     return {"x0": stored, "x1": 1 - stored, "x2": stored, "x3": 1 - stored, "q0": stored, "q1": stored}
 
 
-def level(volts: float, vdd: float) -> int | None:
-    if volts < LOW * vdd:
-        return 0
-    if volts > HIGH * vdd:
-        return 1
-    return None
-
-
 def changed(values: dict[str, float], vdd: float, stored: int) -> bool:
     return any(level(values[node], vdd) != want for node, want in held(stored).items())
 
@@ -61,21 +50,14 @@ def wrote(values: dict[str, float], vdd: float, stored: int) -> bool:
 
 
 def check_ports(netlist: Path) -> None:
-    # Join continuation lines first, because an extracted .subckt line may be wrapped.
-    text = re.sub(r"\n\s*\+", " ", netlist.read_text(errors="replace"))
-    found = re.findall(rf"^\s*\.subckt\s+{CELL}\s([^\n]*)", text, re.I | re.M)
-    if len(found) != 1:
-        raise SpiceError(f"{netlist}: expected one .subckt {CELL}, found {len(found)}")
-    ports = [word.upper() for word in found[0].split() if "=" not in word and word.lower() != "params:"]
-    if tuple(ports) != PORTS:
-        raise SpiceError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    spice.check_ports(netlist, CELL, PORTS)
 
 
 def pulse(vdd: float, raised: bool, inverted: bool) -> str:
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
     if not raised:
         return f"{low:g}"
-    return f"PULSE({low:g} {high:g} {START:g}n {EDGE:g}n {EDGE:g}n {WIDTH - EDGE:g}n {10 * STOP:g}n)"
+    return spice.pulse(low, high, START, WIDTH, EDGE, STOP)
 
 
 def copy_lines(case: Case, vdd: float) -> list[str]:
@@ -105,21 +87,16 @@ def deck(corner: str, header: Path, netlist: Path, vdd: float) -> str:
     # Read every node at the end of the run
     lines += ["", ".control", f"tran {STEP:g}n {STOP:g}n 0 {STEP:g}n"]
     for case in CASES:
-        for node in NODES:
-            probe = f"x{case.name}.{node}" if node.startswith("x") else f"{node}_{case.name}"
-            lines.append(f"meas tran {case.name}_{node} find v({probe}) at={STOP:g}n")
+        probes = {node: f"x{case.name}.{node}" if node.startswith("x") else f"{node}_{case.name}"
+                  for node in NODES}
+        lines += end_measures(case.name, probes, STOP)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def readings(text: str) -> dict[str, dict[str, float]]:
     """Case -> node -> volts at the end, from ngspice's output; a missing, doubled or unreadable line raises."""
-    values: dict[str, dict[str, float]] = {}
-    for case in CASES:
-        values[case.name] = {}
-        for node in NODES:
-            values[case.name][node] = printed(text, f"{case.name}_{node}")
-    return values
+    return end_values(text, [case.name for case in CASES], NODES)
 
 
 def figures(values: dict[str, dict[str, float]], vdd: float, corner: str) -> dict[str, int]:
@@ -140,15 +117,8 @@ def figures(values: dict[str, dict[str, float]], vdd: float, corner: str) -> dic
 
 
 def measure() -> dict[str, int]:
-    folder = bench_env("SIGNOFF_DIR")
-    corner = bench_env("SIGNOFF_CORNER")
-    header, netlist = bench_file("SIGNOFF_HEADER"), bench_file("SIGNOFF_NETLIST")
-    vdd = bench_vdd()
-    check_ports(netlist)
-
-    print(f"latch_a1 {corner}: {len(CASES)} cases in one deck, {STOP:g} ns each", file=sys.stderr)
-    text = run(folder, deck(corner, header, netlist, vdd), "latch_a1")
-    return figures(readings(text), vdd, corner)
+    # Pass run at call time, so that a test can stand in for ngspice
+    return spice.measure_deck("latch_a1", check_ports, deck, readings, figures, run)
 
 
 if __name__ == "__main__":

@@ -163,3 +163,60 @@ def printed(text: str, name: str) -> float:
     if not math.isfinite(value):
         raise SpiceError(f"cannot read a number from '{name} = {found[0]}'")
     return value
+
+
+# A node between these shares of VDD holds no level
+LOW, HIGH = 0.2, 0.8
+
+
+def level(volts: float, vdd: float) -> int | None:
+    if volts < LOW * vdd:
+        return 0
+    if volts > HIGH * vdd:
+        return 1
+    return None
+
+
+def pulse(idle: float, active: float, start: float, width: float, edge: float, stop: float) -> str:
+    """A PULSE source that leaves idle once, for width at mid-swing; times in ns, period well past stop."""
+    return f"PULSE({idle:g} {active:g} {start:g}n {edge:g}n {edge:g}n {width - edge:g}n {10 * stop:g}n)"
+
+
+def check_ports(netlist: Path, cell: str, ports: tuple[str, ...]) -> None:
+    """The netlist must hold exactly one .subckt cell, with exactly these ports in this order."""
+    # Join continuation lines first, because an extracted .subckt line may be wrapped.
+    text = re.sub(r"\n\s*\+", " ", netlist.read_text(errors="replace"))
+    found = re.findall(rf"^\s*\.subckt\s+{re.escape(cell)}\s([^\n]*)", text, re.I | re.M)
+    if len(found) != 1:
+        raise SpiceError(f"{netlist}: expected one .subckt {cell}, found {len(found)}")
+    named = [word.upper() for word in found[0].split() if "=" not in word and word.lower() != "params:"]
+    if tuple(named) != ports:
+        raise SpiceError(f"{netlist}: {cell} has ports {' '.join(named)}, expected {' '.join(ports)}")
+
+
+def end_measures(case: str, probes: dict[str, str], time: float) -> list[str]:
+    """meas lines that print each node's probe at time (ns) as case_node, for end_values."""
+    return [f"meas tran {case}_{node} find v({probe}) at={time:g}n" for node, probe in probes.items()]
+
+
+def end_values(text: str, cases, nodes) -> dict[str, dict[str, float]]:
+    """Case -> node -> volts from the meas lines named case_node; a missing, doubled or unreadable line raises."""
+    return {case: {node: printed(text, f"{case}_{node}") for node in nodes} for case in cases}
+
+
+def schematic_text(cdl: str) -> str:
+    """A CDL as an ngspice netlist: ngspice reaches the kit's sg13_lv_* subcircuits only through X lines."""
+    return "\n".join("X" + line if line.startswith(("M", "m")) else line for line in cdl.splitlines()) + "\n"
+
+
+def measure_deck(label: str, check_ports, deck, readings, figures, runner) -> dict[str, int]:
+    """One command bench run: read signoff's variables, run the deck once, count its figures."""
+    folder = bench_env("SIGNOFF_DIR")
+    corner = bench_env("SIGNOFF_CORNER")
+    header, netlist = bench_file("SIGNOFF_HEADER"), bench_file("SIGNOFF_NETLIST")
+    vdd = bench_vdd()
+    check_ports(netlist)
+
+    print(f"{label} {corner}: one deck at VDD = {vdd:g} V", file=sys.stderr)
+    text = runner(folder, deck(corner, header, netlist, vdd), label)
+    return figures(readings(text), vdd, corner)

@@ -163,15 +163,21 @@ names the item of the architecture, section 14, that builds its test, and that p
        reaches X2). X1 and X3 have no access device. RESET0_B forces X0 and RESET1_B forces X2.
      - The bench rows ``latch_a1_single_copy`` (0 changed states) and ``latch_a1_both_copies``
        (2 writes of 2) pass at tt and ss on the extracted latch, and its ``logic`` check passes
-       (``signoff run signoff/dhs.toml``, 2026-12-19). The flop waits for item 3, and the bank strike rows for item 6.
+       (``signoff run signoff/dhs.toml``, 2026-12-19). For the flop, ``benches/dffr_a1.py`` counts
+       0 changed states over one clock copy alone (150 ps and 1 ns) and one reset copy alone
+       (1 ns), 2 of 2 writes with both clock copies and 2 of 2 clears with both resets (clock low
+       and clock high), at tt, ss and ff on the schematic (``tests/test_dffr_a1_bench.py`` holds the tt run). On the extracted
+       flop it waits for the layout (item 3), and the bank strike rows for item 6.
    * - A2
      - Master node Xi fed slave node Xi through a transmission gate, so the transfer was a fight
        between two equal latches. No size that was tried wrote at tt, ss and ff alike.
      - high
      - Clocked inverters write the slave from master nodes (S0 ← !M1 on copy 0, S2 ← !M3 on
        copy 1), so each slave node is written by a driver.
-     - Waits for item 3 (``logic`` check of ``dhs_dffr_dice`` at tt and ss) and item 6 (bank
-       function rows at tt, ss and ff).
+     - On the schematic, ``benches/dffr_a1.py`` counts both writes at tt, ss and ff, and
+       ``reports/dffr-transfer.md`` gives the shortest clock pulse that transfers at ss (see F1).
+       The ``logic`` check of the extracted flop at tt and ss waits for its layout (item 3), and
+       the bank function rows for item 6.
    * - A3
      - Nothing kept the two copies apart. CK0's drain could face CK1's across the ntap band
        0.72 um away, so one strike glitched both copies and wrote the word.
@@ -199,3 +205,36 @@ names the item of the architecture, section 14, that builds its test, and that p
        is also struck before each closing clock edge.
      - Waits for item 5 (rows ``*_edge_strike_upsets``, max 0, of the hardening study). The
        enable and scan flops come with items 8 to 10.
+   * - F1
+     - Clocked inverters alone could not write the slave. Writing a 1 into S0 and S2 fights each
+       node's ring NMOS (0.30 um) through a stack of two PMOS. On the schematic with the ring at
+       0.30/0.30 um, the write of a 1 failed at tt, ss and ff with the PMOS stack at 0.74 um, and
+       at tt with 0.97 um, the widest finger of the row.
+     - high
+     - The pull-down of S0 runs through an NMOS gated by CK0_N, and that of S2 through one gated
+       by CK1_N, so a node that its copy writes has no pull-down fighting the write. A copy that
+       opens alone still reaches only its own node, which the other three restore.
+     - ``benches/dffr_a1.py`` on the schematic at tt, ss and ff, and ``reports/dffr-transfer.md``:
+       at ss a 150 ps pulse of both copies transfers in both directions and 100 ps does not. At
+       half their width (NMOS 0.30, PMOS 0.25 um) the clocked inverters still write both ways
+       with a 1 ns pulse, and at a third they no longer write a 1.
+   * - F2
+     - A clear by NMOS to VSS needs an active-high clear, so each copy needed an inverter from
+       RESETk_B, and its output was one more pair of copy nets to route and keep 2.0 um apart.
+     - low
+     - The clears are PMOS to VDD on RESETk_B itself (M0 and S0 for copy 0, M2 and S2 for
+       copy 1), and the latches store D inverted. Each copy has its own data inverter ahead of its
+       transmission gate, so D drives only gates, and Q = !S2.
+     - ``benches/dffr_a1.py`` on the schematic at tt, ss and ff: both copies clear with the clock
+       low and with it high (where the master must flip too), and one copy alone changes nothing.
+   * - F3
+     - The flop's layout does not fit its floorplan yet. The six bank tracks leave four of the ten
+       Metal3 tracks clear of the supply straps (3 to 7 and 11 to 15) for the flop's own nets, and
+       like-valued nodes whose PMOS face each other across the ntap band (0.96 um apart) need five
+       columns between their drains. The floorplans tried so far need about 30 X or more against
+       the budget of 27 X.
+     - medium
+     - None yet. The layout, the LEF and the flop's entry in ``signoff/dhs.toml`` wait, and
+       ``signoff/pending`` holds them.
+     - Waits for the flop's layout (item 3).
+

@@ -1,13 +1,11 @@
 """Tests of benches/latch_a1.py, run as signoff runs it."""
-import importlib.util
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import benchkit
+from benchkit import devices, figures, output, replace
 from dhs import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,68 +15,15 @@ CDL = ROOT / "cells/dhs_latch_dice/dhs_latch_dice.cdl"
 WEAK_RING = CASES / "dhs_latch_dice_weak_ring.spice"
 RING = {f"XM{kind}{i}" for kind in "NP" for i in range(4)}
 
-spec = importlib.util.spec_from_file_location("latch_a1_bench", BENCH)
-bench = importlib.util.module_from_spec(spec)
-sys.modules[spec.name] = bench  # the bench's dataclass looks its module up there
-spec.loader.exec_module(bench)
+bench = benchkit.load(BENCH, "latch_a1_bench")
 
 
 def schematic(path):
-    """The CDL as an ngspice netlist: ngspice reaches the kit's sg13_lv_* subcircuits only through X lines."""
-    lines = [f"* dhs_latch_dice schematic, converted from {CDL.name} by {Path(__file__).name}"]
-    for line in CDL.read_text().splitlines():
-        lines.append("X" + line if line[:1] in ("M", "m") else line)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def devices(text):
-    """Device name -> (nodes and model, length) of every X line."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            length = next(w for w in words if w.lower().startswith("l="))
-            found[words[0].upper()] = (tuple(w.upper() for w in words[1:6]), length)
-    return found
+    return benchkit.schematic(CDL, path)
 
 
 def run_bench(tmp_path, netlist, corner="tt", **changes):
-    """The bench as a command bench: a header from our corner table stands in for the tool's."""
-    vdd, temp = spice.CORNERS[corner]
-    header = tmp_path / "header.spice"
-    header.write_text(f"* {corner}\n" + spice.corner_header(corner))
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=corner,
-               SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
-    for name, value in changes.items():
-        if value is None:
-            env.pop(name)
-        else:
-            env[name] = value
-    (tmp_path / "run").mkdir()
-    print(f"latch_a1 on {Path(netlist).name} at {corner}", file=sys.stderr)
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    pairs = [line.split(" = ") for line in done.stdout.splitlines()]
-    return {name: int(value) for name, value in pairs}
-
-
-def output(values):
-    """ngspice's meas lines for case -> node -> volts."""
-    return "".join(f"{case}_{node}            =  {volts:.6e}\n"
-                   for case, nodes in values.items() for node, volts in nodes.items())
-
-
-def replace(text, name, value):
-    """text with the value printed under name replaced; the name must be there."""
-    changed, count = re.subn(rf"^({name}\s*=\s*)\S+$", rf"\g<1>{value}", text, flags=re.M)
-    assert count == 1, name
-    return changed
+    return benchkit.run_bench(BENCH, tmp_path, netlist, corner, **changes)
 
 
 def settled(vdd, single_value=None, both_value=None):

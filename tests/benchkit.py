@@ -1,0 +1,80 @@
+"""Helpers for the bench tests"""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from dhs import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(path, name):
+    """A bench module from its file; its dataclasses look the module up in sys.modules."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def schematic(cdl, path):
+    """A cell's CDL as an ngspice netlist at path."""
+    path.write_text(f"* {cdl.stem} schematic, converted from {cdl.name} by tests/benchkit.py\n"
+                    + spice.schematic_text(cdl.read_text()))
+    return path
+
+
+def devices(text):
+    """Device name -> (nodes and model, length) of every X line."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            length = next(w for w in words if w.lower().startswith("l="))
+            found[words[0].upper()] = (tuple(w.upper() for w in words[1:6]), length)
+    return found
+
+
+def signoff_env(tmp_path, netlist, corner="tt"):
+    """The variables signoff sets: a header from our corner table stands in for the tool's."""
+    vdd, temp = spice.CORNERS[corner]
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {corner}\n" + spice.corner_header(corner))
+    (tmp_path / "run").mkdir(exist_ok=True)
+    return {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+
+
+def run_bench(bench, tmp_path, netlist, corner="tt", **changes):
+    """Run the bench file as signoff runs a command bench; a change of None drops that variable."""
+    env = dict(os.environ, **signoff_env(tmp_path, netlist, corner))
+    for name, value in changes.items():
+        if value is None:
+            env.pop(name)
+        else:
+            env[name] = value
+    print(f"{Path(bench).stem} on {Path(netlist).name} at {corner}", file=sys.stderr)
+    return subprocess.run([sys.executable, str(bench)], cwd=ROOT, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    pairs = [line.split(" = ") for line in done.stdout.splitlines()]
+    return {name: int(value) for name, value in pairs}
+
+
+def output(values):
+    """ngspice's meas lines for case -> node -> volts."""
+    return "".join(f"{case}_{node}            =  {volts:.6e}\n"
+                   for case, nodes in values.items() for node, volts in nodes.items())
+
+
+def replace(text, name, value):
+    """text with the value printed under name replaced; the name must be there."""
+    changed, count = re.subn(rf"^({name}\s*=\s*)\S+$", rf"\g<1>{value}", text, flags=re.M)
+    assert count == 1, name
+    return changed

@@ -1,0 +1,40 @@
+"""Tests of benches/dffr_transfer.py without ngspice."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+from dhs import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("dffr_transfer", ROOT / "benches/dffr_transfer.py")
+study = importlib.util.module_from_spec(spec)
+sys.modules[spec.name] = study
+spec.loader.exec_module(study)
+
+
+def test_scales_only_the_eight_writers():
+    text = study.schematic(study.CDL.read_text(), 0.5)
+    widths = {line.split()[0]: line.split("w=")[1].split()[0] for line in text.splitlines() if line.startswith("X")}
+    assert widths["XMC0NC"] == "300.00n" and widths["XMC1PD"] == "250.00n"
+    assert widths["XMS0N"] == "300.00n" and widths["XMA0N"] == "700.00n"
+    assert not any(line.startswith("M") for line in text.splitlines())
+
+
+def test_keeps_widths_on_the_grid():
+    text = study.schematic(study.CDL.read_text(), 0.33)
+    assert "XMC0NC S0 CK0 CN0 VSS sg13_lv_nmos m=1 w=200.00n" in text
+    assert "w=165.00n" in text
+
+
+def test_refuses_a_cdl_without_its_writers():
+    cdl = "\n".join(line for line in study.CDL.read_text().splitlines() if not line.startswith("MC1"))
+    with pytest.raises(spice.SpiceError, match="found 4"):
+        study.schematic(cdl, 1.0)
+
+
+def test_refuses_garbled_output():
+    runs = study.cases()
+    with pytest.raises(spice.SpiceError):
+        study.writes("p1000_s0_m0 = 1.2\n", 1.2, runs)

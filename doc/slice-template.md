@@ -146,6 +146,32 @@ The distances were read from `build/gds/dhs_latch_dice.gds` with KLayout's net e
 (Activ less GatPoly, joined through Cont and the metals), on 2026-12-19. The spacing bench takes
 this over when it is built.
 
+## The DICE flip-flop
+
+`dhs_dffr_dice` is drawn as a circuit so far, in its CDL. Its layout, LEF and sign-off entry are
+still to come (finding F3 of the design review). The master is a DICE latch that is open while both
+clock copies are low. Each copy has its own data inverter and transmission gate, so copy 0 writes
+!D onto M0 and copy 1 writes it onto M2. The slave is a DICE latch that is open while both copies
+are high, and each copy writes one node through a clocked inverter (S0 ← !M1 and S2 ← !M3). While a
+copy writes, its node's pull-down is cut off by an NMOS on that copy's CK_N, so the clocked inverter
+does not fight the ring (finding F1). A clear needs both RESET_B copies low. Each copy pulls one
+master node and one slave node high through a PMOS (M0 and S0 for copy 0, M2 and S2 for copy 1),
+so the clear works with the clock at either level. Q = !S2.
+
+| devices | NMOS | PMOS |
+|---|---|---|
+| master and slave rings | 0.30 | 0.30 |
+| data inverters | 0.40 | 0.50 |
+| transmission gates | 0.70 | 0.50 |
+| slave clocked inverters (two in series) | 0.60 | 0.50 |
+| slave pull-down cut-off | 0.30 | |
+| clears | | 0.50 |
+| output inverter | 0.50 | 0.74 |
+
+The widths are finger widths in um, each device one finger of length 0.13. At ss, a clock pulse of
+both copies that lasts 150 ps moves the master's value into the slave in both directions, and one
+of 100 ps does not (`reports/dffr-transfer.md`).
+
 ## Technology and views
 
 Every layer is named in `tech/sg13g2.yaml` as the kit names it, by layer and purpose
