@@ -1,6 +1,6 @@
 # dataholdslice library build
 PYTHON ?= python3
-CELLS  := dhs_endtap dhs_latch_dice
+CELLS  := dhs_endtap dhs_latch_dice dhs_dffr_dice
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef)
 FRAMEWORK := $(wildcard dhs/*.py) tech/sg13g2.yaml

@@ -11,11 +11,12 @@ sys.path.insert(0, str(ROOT))
 from dhs import spice  # noqa: E402
 
 CDL = ROOT / "cells/dhs_dffr_dice/dhs_dffr_dice.cdl"
-WRITERS = re.compile(r"^MC[01](PD|PC|NC|ND)\s")
+# The clocked inverters are the only devices on their stacks' inner nodes
+WRITER_NETS = {"cn0", "cn1", "cp0", "cp1"}
 
 # Clocked-inverter width factors and both-copy clock pulses (ns) tried
 FACTORS = (1.0, 0.75, 0.5, 0.33)
-PULSES = (1.0, 0.3, 0.15, 0.1, 0.07)
+PULSES = (1.0, 0.7, 0.5, 0.3, 0.15, 0.1)
 
 _spec = importlib.util.spec_from_file_location("dffr_a1", ROOT / "benches/dffr_a1.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -23,20 +24,21 @@ sys.modules[_spec.name] = bench
 _spec.loader.exec_module(bench)
 
 
-def schematic(cdl: str, factor: float) -> str:
-    """The CDL as an ngspice netlist, its clocked-inverter widths scaled and kept on the 5 nm grid."""
-    lines, scaled = [], 0
-    for line in cdl.splitlines():
-        if WRITERS.match(line):
-            width = re.search(r"\bw=([0-9.]+)n\b", line)
+def scaled(netlist: str, factor: float) -> str:
+    """A CDL or extracted netlist of the flop with its clocked-inverter widths scaled, kept on the 5 nm grid."""
+    lines, count = [], 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0][:1] in "MmXx" and WRITER_NETS & {w.lower() for w in words[1:5]}:
+            width = re.search(r"\bw=([0-9.]+)(n|u)\b", line)
             if not width:
-                raise spice.SpiceError(f"no width in nm on the CDL line '{line}'")
-            new = 5 * round(float(width.group(1)) * factor / 5)
-            line = line.replace(width.group(0), f"w={new:.2f}n")
-            scaled += 1
+                raise spice.SpiceError(f"no width on the device line '{line}'")
+            nm = float(width.group(1)) * (1000 if width.group(2) == "u" else 1)
+            line = line.replace(width.group(0), f"w={5 * round(nm * factor / 5):.2f}n")
+            count += 1
         lines.append(line)
-    if scaled != 8:
-        raise spice.SpiceError(f"expected 8 clocked-inverter devices in the CDL, found {scaled}")
+    if count != 8:
+        raise spice.SpiceError(f"expected 8 clocked-inverter devices in the netlist, found {count}")
     return spice.schematic_text("\n".join(lines))
 
 
@@ -55,10 +57,10 @@ def writes(text: str, vdd: float, runs: tuple) -> dict[float, str]:
     return {pulse: "".join(sorted(marks)) or "-" for pulse, marks in found.items()}
 
 
-def main(corner: str, folder: Path) -> int:
+def main(corner: str, folder: Path, netlist: Path = CDL) -> int:
     vdd = spice.CORNERS[corner][0]
     folder = folder.resolve()
-    cdl = CDL.read_text()
+    text = netlist.read_text()
     header = folder / "header.spice"
     folder.mkdir(parents=True, exist_ok=True)
     header.write_text(f"* {corner}\n" + spice.corner_header(corner))
@@ -68,18 +70,18 @@ def main(corner: str, folder: Path) -> int:
     print(f"|---|{'---|' * len(PULSES)}")
     for factor in FACTORS:
         print(f"dffr_transfer {corner}: clocked inverters at {factor:g} of their width", file=sys.stderr)
-        netlist = folder / f"flop_{factor:g}.spice"
-        netlist.write_text(schematic(cdl, factor))
-        text = spice.run(folder / f"run_{factor:g}", bench.deck(corner, header, netlist, vdd), "transfer")
-        found = writes(text, vdd, runs)
+        deck_netlist = folder / f"flop_{factor:g}.spice"
+        deck_netlist.write_text(scaled(text, factor))
+        output = spice.run(folder / f"run_{factor:g}", bench.deck(corner, header, deck_netlist, vdd), "transfer")
+        found = writes(output, vdd, runs)
         print(f"| {factor:g} | {' | '.join(found[p] for p in PULSES)} |")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(f"usage: {sys.argv[0]} CORNER RUN_FOLDER")
+    if len(sys.argv) not in (3, 4):
+        sys.exit(f"usage: {sys.argv[0]} CORNER RUN_FOLDER [NETLIST]")
     try:
-        sys.exit(main(sys.argv[1], Path(sys.argv[2])))
+        sys.exit(main(sys.argv[1], Path(sys.argv[2]), *(Path(a) for a in sys.argv[3:])))
     except (spice.SpiceError, OSError, KeyError) as error:
         sys.exit(f"dffr_transfer: {error}")

@@ -1,6 +1,7 @@
 """Slice template"""
 from __future__ import annotations
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,6 +64,13 @@ class Slice:
         edge = um(self.t.nwell_edge)
         self.b.rect("NWell.drawing", 0, edge, self.width, self.height - edge)
 
+    def tap_bands(self):
+        """The bands as a row of 2 X cores between the two boundaries, an odd column taken by a
+        second 1 X local boundary."""
+        inner = self.columns - 3
+        self.bands([("tap_boundary", {"end": "left"})] + [("tap_core", {})] * (inner // 2)
+                   + [("tap_local_boundary", {})] * (inner % 2 + 1) + [("tap_boundary", {"end": "right"})])
+
     # -- rails, straps, stacks -----------------------------------------------------------------
     def rails(self):
         b, w, h = self.b, self.width, self.height
@@ -115,8 +123,95 @@ class Slice:
     def vdd_stack(self, column: int):
         self.stack(column, self.t.vdd_tracks)
 
+    def supply_stacks(self, columns):
+        """VSS stacks at both edges and a VDD stack in the middle of each listed column."""
+        for column in columns:
+            self.vss_stack(column, joined=False)
+            self.vdd_stack(column)
+
+    # -- MOS rows and wiring -------------------------------------------------------------------
+    def mos_row(self, kind: str, w: float, devices, y: int, mirror: bool):
+        """Boundaries at both ends, the devices (first column, template, parameters), 1 X spaces
+        between them."""
+        b = self.b
+        filled = {0: ("mos_boundary", {"end": "left"}), self.columns - 1: ("mos_boundary", {"end": "right"})}
+        for device in devices:
+            filled[device[0]] = (device[1], device[2])
+        col = 0
+        while col < self.columns:
+            if col in filled:
+                name, params = filled[col]
+                params = dict({"kind": kind, "w": w}, **params)
+            else:
+                name, params = "mos_space", {"kind": kind, "w": w, "n": 1}
+            cell = b.template(name, **params)
+            b.place(cell, col * self.x, y, mirror)
+            col += b.outline(cell)[0] // self.x
+
+    def finger(self, kind: str, w: float, half: str):
+        """(contacts' y range, gate contact y) of a finger of width w (um), in slice coordinates."""
+        from dhs.primitives import contact_rows, pad_y
+        n = um(w)
+        c0, c1 = contact_rows(kind, n)
+        py = pad_y(kind, n)
+        origin, sense = {("nmos", "lower"): (0, 1), ("pmos", "lower"): (self.mid, -1),
+                         ("pmos", "upper"): (self.mid, 1), ("nmos", "upper"): (self.height, -1)}[(kind, half)]
+        ys = sorted((origin + sense * c0, origin + sense * c1))
+        return (ys[0], ys[1]), origin + sense * py
+
+    def m1(self, col: int, y0: int, y1: int):
+        half = self.tech.rule_dbu("Cnt.a") // 2
+        cx = self.column_x(col)
+        self.b.rect("Metal1.drawing", cx - half, min(y0, y1), cx + half, max(y0, y1))
+
+    def m2(self, col: int, y0: int, y1: int):
+        """Metal2 on a column between two heights, long enough for M2.d."""
+        v = self.grids.routing[self.t.supply_routing].vertical
+        cx, half = self.column_x(col), v.width // 2
+        lo, hi = min(y0, y1) - 145, max(y0, y1) + 145
+        need = -(-round(self.tech.rule("M2.d") * 1e6) // v.width)
+        grow = snap(max(0, need - (hi - lo)) / 2)
+        lo, hi = lo - grow, hi + grow
+        self.b.rect("Metal2.drawing", cx - half, lo, cx + half, hi)
+        return lo, hi
+
+    def via1(self, col: int, track: int):
+        self.b.via(self.t.supply_routing, self.column_x(col), self.track_y(track))
+
+    def via2(self, col: int, track: int):
+        self.b.via(self.t.strap_routing, self.column_x(col), self.track_y(track))
+
+    def gate_pad(self, col: int, track: int, grow: int = 0):
+        """A Via1 on a short piece of Metal1: the pad grown to M1.d about the track, or from the
+        Via1's own pad upwards (grow 1) or downwards (grow -1), away from a finger's contacts."""
+        cx, y = self.column_x(col), self.track_y(track)
+        half_w = 145
+        half_h = snap(-(-round(self.tech.rule("M1.d") * 1e6) // (2 * half_w)) / 2)
+        if grow > 0:
+            y0, y1 = y - 105, y - 105 + 2 * half_h
+        elif grow < 0:
+            y0, y1 = y + 105 - 2 * half_h, y + 105
+        else:
+            y0, y1 = y - half_h, y + half_h
+        self.b.rect("Metal1.drawing", cx - half_w, y0, cx + half_w, y1)
+        self.via1(col, track)
+
+    def m3(self, track: int, first: int, last: int, pin: str | None = None):
+        h = self.grids.routing[self.t.strap_routing].horizontal
+        y, half = self.track_y(track), h.width // 2
+        x0, x1 = self.column_x(first) - 145, self.column_x(last) + 145
+        if pin:
+            self.b.pin("Metal3", pin, x0, y - half, x1, y + half)
+        else:
+            self.b.rect("Metal3.drawing", x0, y - half, x1, y + half)
+
     def finish(self):
         return self.b.finish(self.width, self.height)
+
+
+def snap(value: float) -> int:
+    """Up to the kit's 5 nm grid."""
+    return 5 * math.ceil(value / 5)
 
 
 def generate(name: str, build, argv: list[str]) -> None:

@@ -7,7 +7,8 @@ mode changes, and in the budgets. The second found three upset cases that the pl
 (R1 to R3). The review of the change (findings A1 to A5) worked cases through the changed plan and
 backed A1 and A2 with short ngspice runs of an ideal-driven DICE on the kit's models. Those runs
 support the plan and are not sign-off. Every fix is now part of the architecture, which names each
-finding where it applies.
+finding where it applies. Findings F1 to F5 came up while the flip-flop was built, from its
+ngspice runs and from ``signoff``'s checks of its layout.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -163,21 +164,22 @@ names the item of the architecture, section 14, that builds its test, and that p
        reaches X2). X1 and X3 have no access device. RESET0_B forces X0 and RESET1_B forces X2.
      - The bench rows ``latch_a1_single_copy`` (0 changed states) and ``latch_a1_both_copies``
        (2 writes of 2) pass at tt and ss on the extracted latch, and its ``logic`` check passes
-       (``signoff run signoff/dhs.toml``, 2026-12-19). For the flop, ``benches/dffr_a1.py`` counts
+       (``signoff run signoff/dhs.toml``, 2026-12-19). For the flop, the bench ``dffr_a1`` counts
        0 changed states over one clock copy alone (150 ps and 1 ns) and one reset copy alone
        (1 ns), 2 of 2 writes with both clock copies and 2 of 2 clears with both resets (clock low
-       and clock high), at tt, ss and ff on the schematic (``tests/test_dffr_a1_bench.py`` holds the tt run). On the extracted
-       flop it waits for the layout (item 3), and the bank strike rows for item 6.
+       and clock high), at tt and ss on the extracted flop (rows ``dffr_a1_single_copy``,
+       ``dffr_a1_both_copies``, ``dffr_a1_both_resets`` of the same run). The bank strike rows wait
+       for item 6.
    * - A2
      - Master node Xi fed slave node Xi through a transmission gate, so the transfer was a fight
        between two equal latches. No size that was tried wrote at tt, ss and ff alike.
      - high
      - Clocked inverters write the slave from master nodes (S0 ← !M1 on copy 0, S2 ← !M3 on
        copy 1), so each slave node is written by a driver.
-     - On the schematic, ``benches/dffr_a1.py`` counts both writes at tt, ss and ff, and
-       ``reports/dffr-transfer.md`` gives the shortest clock pulse that transfers at ss (see F1).
-       The ``logic`` check of the extracted flop at tt and ss waits for its layout (item 3), and
-       the bank function rows for item 6.
+     - The ``logic`` check of the extracted ``dhs_dffr_dice`` passes at tt and ss, and the bench
+       ``dffr_a1`` counts both writes there (``signoff run signoff/dhs.toml``, 2026-12-19).
+       ``reports/dffr-transfer.md`` gives the shortest clock pulse that transfers at ss (see F5).
+       The bank function rows wait for item 6.
    * - A3
      - Nothing kept the two copies apart. CK0's drain could face CK1's across the ntap band
        0.72 um away, so one strike glitched both copies and wrote the word.
@@ -214,10 +216,9 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The pull-down of S0 runs through an NMOS gated by CK0_N, and that of S2 through one gated
        by CK1_N, so a node that its copy writes has no pull-down fighting the write. A copy that
        opens alone still reaches only its own node, which the other three restore.
-     - ``benches/dffr_a1.py`` on the schematic at tt, ss and ff, and ``reports/dffr-transfer.md``:
-       at ss a 150 ps pulse of both copies transfers in both directions and 100 ps does not. At
-       half their width (NMOS 0.30, PMOS 0.25 um) the clocked inverters still write both ways
-       with a 1 ns pulse, and at a third they no longer write a 1.
+     - The bench ``dffr_a1`` counts both writes on the extracted flop at tt and ss
+       (``signoff run signoff/dhs.toml``, 2026-12-19). ``reports/dffr-transfer.md`` shows the
+       transfer at ss on the schematic and on the extracted flop (see F5).
    * - F2
      - A clear by NMOS to VSS needs an active-high clear, so each copy needed an inverter from
        RESETk_B, and its output was one more pair of copy nets to route and keep 2.0 um apart.
@@ -225,16 +226,35 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The clears are PMOS to VDD on RESETk_B itself (M0 and S0 for copy 0, M2 and S2 for
        copy 1), and the latches store D inverted. Each copy has its own data inverter ahead of its
        transmission gate, so D drives only gates, and Q = !S2.
-     - ``benches/dffr_a1.py`` on the schematic at tt, ss and ff: both copies clear with the clock
-       low and with it high (where the master must flip too), and one copy alone changes nothing.
+     - The bench ``dffr_a1`` on the extracted flop at tt and ss (``signoff run
+       signoff/dhs.toml``, 2026-12-19): both copies clear with the clock low and with it high
+       (where the master must flip too), and one copy alone changes nothing. The same bench on the
+       schematic gives the same counts at ff.
    * - F3
-     - The flop's layout does not fit its floorplan yet. The six bank tracks leave four of the ten
-       Metal3 tracks clear of the supply straps (3 to 7 and 11 to 15) for the flop's own nets, and
+     - The flop does not fit its column budget. The six bank tracks leave four of the ten Metal3
+       tracks clear of the supply straps (3 to 7 and 11 to 15) for the flop's own nets, and
        like-valued nodes whose PMOS face each other across the ntap band (0.96 um apart) need five
-       columns between their drains. The floorplans tried so far need about 30 X or more against
-       the budget of 27 X.
+       columns between their drains. The floorplan that routes within that (copy 0 below, copy 1
+       above, each latch mirrored about its own axis) needs 33 X.
      - medium
-     - None yet. The layout, the LEF and the flop's entry in ``signoff/dhs.toml`` wait, and
-       ``signoff/pending`` holds them.
-     - Waits for the flop's layout (item 3).
-
+     - None yet. ``dhs_dffr_dice`` is 33 X (127.23 um²) against the budget of 27 X and the goal of
+       118.4 um², and both stand in ``signoff/pending``.
+     - ``signoff run signoff/dhs.toml`` (figure ``dhs_dffr_dice.area_um2``, 2026-12-19).
+   * - F4
+     - The data inverter and transmission gate could not write the master against its ring. With
+       the ring at 0.30/0.30 um, M0 stopped at 0.31 V on a write of a 1 in the extracted flop at tt,
+       so the flop kept its old value. The schematic bench missed this, because it starts the
+       master on its new value.
+     - high
+     - While the master is open, M0 and M2 are cut off from both ring devices by an NMOS on their
+       copy's CK and a PMOS on its CK_N, in series with the ring devices.
+     - The ``logic`` check of the extracted flop at tt and ss (``signoff run signoff/dhs.toml``,
+       2026-12-19), which failed 3 of 15 steps before the change.
+   * - F5
+     - The slave still fights its ring PMOS when it takes a 1, so at ss the extracted flop needs a
+       clock pulse of 500 ps of both copies. With the clocked inverters at half width it fails
+       even with 1 ns.
+     - medium
+     - None yet. Cutting S0 and S2 off from their ring PMOS while the slave is open, as the master
+       does, would remove the fight.
+     - ``reports/dffr-transfer.md``. Minimum pulse width comes with the Liberty of item 4.

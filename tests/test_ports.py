@@ -17,8 +17,8 @@ PORTS = {
                        "RESET0_B": "input", "RESET1_B": "input", "Q": "output"}),
 }
 
-# Cells drawn so far; the flop's layout and LEF are still to come
-DRAWN = ("dhs_latch_dice",)
+# Cells with a LEF
+DRAWN = ("dhs_latch_dice", "dhs_dffr_dice")
 
 
 def read(cell, suffix):

@@ -1,13 +1,11 @@
 """dhs_latch_dice generator"""
 from __future__ import annotations
 
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dhs.primitives import contact_rows, pad_y  # noqa: E402
 from dhs.slice import Slice, generate         # noqa: E402
 from dhs.tech import um                       # noqa: E402
 
@@ -59,11 +57,6 @@ def source_columns(devices):
 SUPPLY_COLUMNS = (0, COLUMNS - 1)
 
 
-def snap(value: float) -> int:
-    """Up to the kit's 5 nm grid."""
-    return 5 * math.ceil(value / 5)
-
-
 class Latch:
     def __init__(self):
         self.s = Slice(NAME, COLUMNS)
@@ -71,168 +64,93 @@ class Latch:
         self.t = self.s.tech
         self.x, self.y = self.s.x, self.s.y
 
-    # ---- rows
-    def row(self, kind, w, devices, y, mirror):
-        """Boundaries at both ends, the devices, and spaces between them."""
-        b = self.b
-        filled = {0: ("mos_boundary", {"end": "left"}), COLUMNS - 1: ("mos_boundary", {"end": "right"})}
-        for col, name, params, _ in devices:
-            filled[col] = (name, params)
-        col = 0
-        while col < COLUMNS:
-            if col in filled:
-                name, params = filled[col]
-                params = dict({"kind": kind, "w": w}, **params)
-            else:
-                name, params = "mos_space", {"kind": kind, "w": w, "n": 1}
-            cell = b.template(name, **params)
-            b.place(cell, col * self.x, y, mirror)
-            col += b.outline(cell)[0] // self.x
-
     def rows(self):
         s = self.s
-        self.row("nmos", RING_N, LOWER_N, 0, False)
-        self.row("pmos", RING_P, LOWER_P, s.mid, True)
-        self.row("pmos", ACCESS_P, UPPER_P, s.mid, False)
-        self.row("nmos", ACCESS_N, UPPER_N, s.height, True)
-
-    # ---- geometry of a finger, in slice coordinates
-    def finger(self, kind, w, half):
-        """(contacts' y range, gate contact y) of a finger of width w (um), in slice coordinates."""
-        n = um(w)
-        c0, c1 = contact_rows(kind, n)
-        py = pad_y(kind, n)
-        origin, sense = {("nmos", "lower"): (0, 1), ("pmos", "lower"): (self.s.mid, -1),
-                         ("pmos", "upper"): (self.s.mid, 1), ("nmos", "upper"): (self.s.height, -1)}[(kind, half)]
-        ys = sorted((origin + sense * c0, origin + sense * c1))
-        return (ys[0], ys[1]), origin + sense * py
-
-    def m1(self, col, y0, y1):
-        half = self.t.rule_dbu("Cnt.a") // 2
-        cx = self.s.column_x(col)
-        self.b.rect("Metal1.drawing", cx - half, min(y0, y1), cx + half, max(y0, y1))
-
-    def m2(self, col, y0, y1):
-        """Metal2 on a column between two heights, long enough for M2.d."""
-        v = self.s.grids.routing["route_M1_M2_thin"].vertical
-        cx, half = self.s.column_x(col), v.width // 2
-        lo, hi = min(y0, y1) - 145, max(y0, y1) + 145
-        need = -(-round(self.t.rule("M2.d") * 1e6) // v.width)
-        grow = snap(max(0, need - (hi - lo)) / 2)
-        lo, hi = lo - grow, hi + grow
-        self.b.rect("Metal2.drawing", cx - half, lo, cx + half, hi)
-        return lo, hi
-
-    def via1(self, col, track):
-        self.b.via("route_M1_M2_thin", self.s.column_x(col), self.s.track_y(track))
-
-    def via2(self, col, track):
-        self.b.via("route_M2_M3", self.s.column_x(col), self.s.track_y(track))
-
-    def gate_pad(self, col, track):
-        """A Via1 on a short piece of Metal1: the pad grown about the track to M1.d."""
-        cx, y = self.s.column_x(col), self.s.track_y(track)
-        half_w = 145
-        half_h = snap(-(-round(self.t.rule("M1.d") * 1e6) // (2 * half_w)) / 2)
-        self.b.rect("Metal1.drawing", cx - half_w, y - half_h, cx + half_w, y + half_h)
-        self.via1(col, track)
+        self.s.mos_row("nmos", RING_N, LOWER_N, 0, False)
+        self.s.mos_row("pmos", RING_P, LOWER_P, s.mid, True)
+        self.s.mos_row("pmos", ACCESS_P, UPPER_P, s.mid, False)
+        self.s.mos_row("nmos", ACCESS_N, UPPER_N, s.height, True)
 
     # ---- wiring
     def sources(self):
         """Source straps to the rails: the lower ring's, the output inverters'."""
         s = self.s
         vss, half_vdd = um(s.t.vss_rail), um(s.t.vdd_rail) // 2
-        (lo, _), _ = self.finger("nmos", RING_N, "lower")
+        (lo, _), _ = self.s.finger("nmos", RING_N, "lower")
         for col in source_columns(LOWER_N):
-            self.m1(col, vss, lo + 50)
-        (_, hi), _ = self.finger("pmos", RING_P, "lower")
+            self.s.m1(col, vss, lo + 50)
+        (_, hi), _ = self.s.finger("pmos", RING_P, "lower")
         for col in source_columns(LOWER_P):
-            self.m1(col, s.mid - half_vdd, hi - 50)
-        (lo, _), _ = self.finger("pmos", OUT_P, "upper")
-        (_, hi), _ = self.finger("nmos", OUT_N, "upper")
+            self.s.m1(col, s.mid - half_vdd, hi - 50)
+        (lo, _), _ = self.s.finger("pmos", OUT_P, "upper")
+        (_, hi), _ = self.s.finger("nmos", OUT_N, "upper")
         for col in OUTPUT_GATES:
-            self.m1(col, s.mid + half_vdd, lo + 50)
-            self.m1(col, s.height - vss, hi - 50)
+            self.s.m1(col, s.mid + half_vdd, lo + 50)
+            self.s.m1(col, s.height - vss, hi - 50)
 
     def straps(self):
         """Drain straps from NMOS to PMOS: the ring's nodes, the access gates' X side, the outputs."""
-        (n_lo, _), _ = self.finger("nmos", RING_N, "lower")
-        (_, p_hi), _ = self.finger("pmos", RING_P, "lower")
+        (n_lo, _), _ = self.s.finger("nmos", RING_N, "lower")
+        (_, p_hi), _ = self.s.finger("pmos", RING_P, "lower")
         for col in LINKS:
-            self.m1(col, n_lo - 50, p_hi + 50)
-        (p_lo, _), _ = self.finger("pmos", ACCESS_P, "upper")
-        (_, n_hi), _ = self.finger("nmos", ACCESS_N, "upper")
+            self.s.m1(col, n_lo - 50, p_hi + 50)
+        (p_lo, _), _ = self.s.finger("pmos", ACCESS_P, "upper")
+        (_, n_hi), _ = self.s.finger("nmos", ACCESS_N, "upper")
         for col in ACCESS_X:
-            self.m1(col, p_lo - 50, n_hi + 50)
-        (p_lo, _), _ = self.finger("pmos", OUT_P, "upper")
-        (_, n_hi), _ = self.finger("nmos", OUT_N, "upper")
+            self.s.m1(col, p_lo - 50, n_hi + 50)
+        (p_lo, _), _ = self.s.finger("pmos", OUT_P, "upper")
+        (_, n_hi), _ = self.s.finger("nmos", OUT_N, "upper")
         for col in OUTPUTS:
-            self.m1(col, p_lo - 50, n_hi + 50)
+            self.s.m1(col, p_lo - 50, n_hi + 50)
 
     def output_gates(self):
         """Each output inverter's two gate contacts, joined on GatPoly and Metal1."""
         s = self.s
         ph = self.t.rule_dbu("Cnt.a") // 2 + self.t.rule_dbu("Cnt.d")
-        _, p_pad = self.finger("pmos", OUT_P, "upper")
-        _, n_pad = self.finger("nmos", OUT_N, "upper")
+        _, p_pad = self.s.finger("pmos", OUT_P, "upper")
+        _, n_pad = self.s.finger("nmos", OUT_N, "upper")
         gate_half = self.t.rule_dbu("Gat.a") // 2
         for col in OUTPUT_GATES:
             cx = s.column_x(col)
             self.b.rect("GatPoly.drawing", cx - ph, p_pad - ph, (col + 1) * self.x + gate_half, n_pad + ph)
-            self.m1(col, p_pad, n_pad)
+            self.s.m1(col, p_pad, n_pad)
 
     def ring(self):
         """Gate contacts and drains of the lower half up to their Metal3 tracks."""
         for col, net, track in LOWER_M2:
             if col in LINKS:
-                self.via1(col, track)
-                self.via1(col, LINKS[col])
-                self.m2(col, self.s.track_y(NET_TRACK[net]), self.s.track_y(LINKS[col]))
+                self.s.via1(col, track)
+                self.s.via1(col, LINKS[col])
+                self.s.m2(col, self.s.track_y(NET_TRACK[net]), self.s.track_y(LINKS[col]))
             else:
-                self.gate_pad(col, track)
-                self.m2(col, self.s.track_y(track), self.s.track_y(NET_TRACK[net]))
-            self.via2(col, NET_TRACK[net])
+                self.s.gate_pad(col, track)
+                self.s.m2(col, self.s.track_y(track), self.s.track_y(NET_TRACK[net]))
+            self.s.via2(col, NET_TRACK[net])
         for net in ("X0", "X1", "X2", "X3"):
             cols = [col for col, n, _ in LOWER_M2 if n == net]
-            self.m3(NET_TRACK[net], min(cols), max(cols))
-
-    def m3(self, track, first, last, pin=None):
-        h = self.s.grids.routing["route_M2_M3"].horizontal
-        y, half = self.s.track_y(track), h.width // 2
-        x0, x1 = self.s.column_x(first) - 145, self.s.column_x(last) + 145
-        if pin:
-            self.b.pin("Metal3", pin, x0, y - half, x1, y + half)
-        else:
-            self.b.rect("Metal3.drawing", x0, y - half, x1, y + half)
+            self.s.m3(NET_TRACK[net], min(cols), max(cols))
 
     def access(self):
         """The access gates' D on Metal3, their gate contacts up to the pins."""
         d = NET_TRACK["D"]
         for col in D_COLUMNS:
-            self.gate_pad(col, 11)
-            self.via1(col, 16)
-            self.m2(col, self.s.track_y(11), self.s.track_y(16))
-            self.via2(col, d)
-        self.m3(d, D_COLUMNS[0], D_COLUMNS[1], pin="D")
+            self.s.gate_pad(col, 11)
+            self.s.via1(col, 16)
+            self.s.m2(col, self.s.track_y(11), self.s.track_y(16))
+            self.s.via2(col, d)
+        self.s.m3(d, D_COLUMNS[0], D_COLUMNS[1], pin="D")
         for name, col, track in PINS_M2:
             if name.startswith("Q"):
-                self.via1(col, track)
+                self.s.via1(col, track)
             else:
-                self.gate_pad(col, track)
-            lo, hi = self.m2(col, self.s.track_y(track), self.s.track_y(16))
+                self.s.gate_pad(col, track)
+            lo, hi = self.s.m2(col, self.s.track_y(track), self.s.track_y(16))
             cx = self.s.column_x(col)
             self.b.pin("Metal2", name, cx - 100, lo, cx + 100, hi)
 
-    def supplies(self):
-        s = self.s
-        for col in SUPPLY_COLUMNS:
-            s.vss_stack(col, joined=False)
-            s.vdd_stack(col)
-
     def build(self):
         s = self.s
-        s.bands([("tap_boundary", {"end": "left"})] + [("tap_core", {})] * ((COLUMNS - 3) // 2)
-                + [("tap_local_boundary", {})] * ((COLUMNS - 3) % 2 + 1) + [("tap_boundary", {"end": "right"})])
+        s.tap_bands()
         self.rows()
         s.rails()
         s.straps()
@@ -241,7 +159,7 @@ class Latch:
         self.output_gates()
         self.ring()
         self.access()
-        self.supplies()
+        s.supply_stacks(SUPPLY_COLUMNS)
         return s.finish()
 
 

@@ -11,13 +11,17 @@ XMI0N DN0 D VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 XMI0P DN0 D VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 XMI1N DN1 D VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 XMI1P DN1 D VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-* master DICE ring, open while CK = 0
-XMM0N M0 M1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-XMM0P M0 M3 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+* master DICE ring, open while CK = 0; M0 and M2 lose both ring devices while their copy writes them
+XMM0NC M0 CK0 G0 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+XMM0N G0 M1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+XMM0PC M0 CK0_N H0 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+XMM0P H0 M3 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 XMM1N M1 M2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 XMM1P M1 M0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-XMM2N M2 M3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-XMM2P M2 M1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+XMM2NC M2 CK1 G2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+XMM2N G2 M3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+XMM2PC M2 CK1_N H2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+XMM2P H2 M1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 XMM3N M3 M0 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 XMM3P M3 M2 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * master access: copy 0 reaches M0, copy 1 reaches M2

@@ -1,0 +1,314 @@
+"""dhs_dffr_dice generator"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from dhs.slice import Slice, generate, snap  # noqa: E402
+from dhs.tech import um                # noqa: E402
+
+NAME = "dhs_dffr_dice"
+COLUMNS = 33
+TRACKS = 18
+
+# Copy 0 is drawn in the lower half. The upper half holds copy 1, the lower half of each region
+# mirrored about the region's axis column, so that every like-valued pair lies on opposite sides
+# of an axis and every node that a gate in the other half needs rises on one Metal2 column.
+SLAVE_AXIS, MASTER_AXIS = 10, 24
+
+# Copy 0 -> copy 1
+RENAME = {"M0": "M2", "M1": "M3", "M2": "M0", "M3": "M1", "S0": "S2", "S1": "S3", "S2": "S0", "S3": "S1",
+          "CK0": "CK1", "CK0_N": "CK1_N", "RESET0_B": "RESET1_B"}
+
+# Bank tracks: each copy's clock and reset pins run on Metal3 across the cell, copy 0 in the lower half
+PINS_M3 = {"CK0_N": 4, "CK0": 5, "RESET0_B": 6}
+
+# Finger widths in um, as in the CDL
+RING = 0.30
+DATA_N, DATA_P = 0.40, 0.50
+ACCESS_N, ACCESS_P = 0.70, 0.50
+WRITER_N, WRITER_P = 0.60, 0.50
+CLEAR_P = 0.50
+OUT_N, OUT_P = 0.50, 0.74
+
+# Lower-half devices of each region: (row, first column, template, parameters). Row n is the NMOS
+# row at the bottom edge, p the PMOS row under the VDD rail.
+SLAVE = [
+    ("n", 4, "mos_stack", {"w": RING}),                       # VSS | F0 | S0: S1, then CK0_N
+    ("n", 7, "mos_stack", {"w": WRITER_N}),                   # S0 | CN0 | VSS: CK0, then M1
+    ("n", 13, "mos_nf1", {"gate": "right", "w": RING}),       # S1 | VSS: S2
+    ("p", 3, "mos_stack", {"w": WRITER_P}),                   # VDD | CP0 | S0: M1, then CK0_N
+    ("p", 6, "mos_nf1", {"gate": "right", "w": RING}),        # S0 | VDD: S3
+    ("p", 12, "mos_nf1", {"gate": "left", "w": RING}),        # VDD | S1: S0
+]
+# The slave's clears are not mirrored: copy 1's sits in the upper half's gap, clear of S0's drains
+SLAVE_CLEARS = [
+    ("p", 1, "mos_nf1", {"gate": "right", "w": CLEAR_P}),     # S0' | VDD: RESET0_B
+    ("up", 10, "mos_nf1", {"gate": "left", "w": CLEAR_P}),    # VDD | S2': RESET1_B
+]
+MASTER = [
+    ("n", 18, "mos_nf1", {"gate": "right", "reach": 2, "w": RING}),   # M1 | VSS | pad: M2
+    ("n", 24, "mos_nf1", {"gate": "left", "w": DATA_N}),      # VSS | DN0: D
+    ("n", 26, "mos_nf1", {"gate": "left", "w": ACCESS_N}),    # DN0 | M0: CK0_N
+    ("n", 28, "mos_stack", {"w": RING}),                      # M0 | G0 | VSS: CK0, then M1
+    ("p", 17, "mos_nf1", {"gate": "left", "w": RING}),        # VDD | M1: M0
+    ("p", 24, "mos_nf1", {"gate": "left", "w": DATA_P}),      # VDD | DN0: D
+    ("p", 26, "mos_nf1", {"gate": "right", "w": ACCESS_P}),   # DN0 | M0: CK0
+    ("p", 28, "mos_stack", {"w": RING}),                      # M0 | H0 | VDD: CK0_N, then M3
+    ("up", 26, "mos_nf1", {"gate": "left", "w": CLEAR_P}),    # VDD | M0': RESET0_B, in the upper half's gap
+]
+
+# Lower-half wiring of each region, as (kind, arguments...):
+#   strap col wn wp        Metal1 from the NMOS contacts to the PMOS contacts of one node
+#   source row col w       Metal1 from a source's contacts to its rail
+#   cap row col w          Metal1 over a finger's contacts grown to M1.d, where no strap runs
+#   pad col track [grow]   gate contact grown to M1.d, with a Via1
+#   escape pad via track   a gate contact over a strapped column, led on Metal1 to a Via1 beside it
+#   via1 / via2 col track
+#   m2 col track track
+#   m1 track col col       Metal1 along a track
+#   m3 track col col
+SLAVE_WIRES = [
+    ("source", "n", 4, RING), ("source", "n", 9, WRITER_N), ("source", "n", 14, RING),
+    ("source", "p", 3, WRITER_P), ("source", "p", 7, RING),
+    ("source", "p", 12, RING),
+    ("strap", 13, RING, RING),
+    ("cap", "n", 6, RING), ("cap", "n", 7, WRITER_N), ("cap", "p", 5, WRITER_P),
+    # S1 on Metal1 along the gap, from the S0 pull-down's gate to the S1 drains
+    ("m1", 5, 4, 13), ("m1v", 4, 4, 5),
+    # S0: the NMOS and PMOS drains joined on Metal2, which rises to S3's gate above
+    ("via1", 6, 2), ("via1", 6, 7), ("via2", 6, 7), ("m2", 6, 2, 14),
+    ("escape", 6, 5, 4), ("via2", 5, 4), ("m2", 5, 4, 4),
+    ("escape", 7, 8, 4), ("via2", 8, 5), ("m2", 8, 4, 5),
+    ("pad", 9, 4), ("via2", 9, 3), ("m2", 9, 3, 4),
+    ("pad", 3, 6), ("via2", 3, 3), ("m2", 3, 3, 6),
+    ("escape", 5, 4, 6), ("via2", 4, 4), ("m2", 4, 4, 6),
+    ("pad", 7, 6), ("m2", 7, 6, 11),
+    ("pad", 12, 6), ("via2", 12, 7), ("m2", 12, 6, 7),
+    ("via1", 13, 7), ("m2", 13, 7, 12),
+    ("pad", 14, 4), ("m2", 14, 4, 16),
+]
+SLAVE_CLEAR_WIRES = [
+    ("source", "p", 2, CLEAR_P), ("cap", "p", 1, CLEAR_P),
+    ("pad", 2, 6), ("via2", 2, 6), ("m2", 2, 6, 6),
+    ("via1", 1, 7), ("via2", 1, 7), ("m2", 1, 7, 7),
+    ("source", "up", 10, CLEAR_P), ("cap", "up", 11, CLEAR_P),
+    ("pad", 10, 12), ("via2", 10, 12), ("m2", 10, 12, 12),
+    ("via1", 11, 11), ("via2", 11, 11), ("m2", 11, 11, 11),
+    # S0 and S2 on Metal3
+    ("m3", 7, 1, 12), ("m3", 11, 5, 14),
+]
+MASTER_WIRES = [
+    ("source", "n", 19, RING), ("source", "n", 24, DATA_N), ("source", "n", 30, RING),
+    ("source", "p", 17, RING), ("source", "p", 24, DATA_P), ("source", "p", 30, RING),
+    ("source", "up", 26, CLEAR_P),
+    ("strap", 18, RING, RING), ("strap", 25, DATA_N, DATA_P),
+    ("cap", "p", 26, ACCESS_P), ("cap", "p", 27, ACCESS_P), ("cap", "n", 28, RING), ("cap", "p", 28, RING),
+    ("pad", 17, 6), ("via2", 17, 7), ("m2", 17, 6, 7),
+    ("via1", 18, 3), ("via2", 18, 3), ("m2", 18, 3, 12),
+    ("pad", 20, 4), ("m2", 20, 4, 11),
+    ("pad", 26, 4, 1), ("via2", 26, 4), ("m2", 26, 4, 4),
+    ("pad", 27, 6), ("via2", 27, 5), ("m2", 27, 4, 6), ("escape", 28, 27, 4),
+    # M0: its drains joined on Metal2 under the cut-off gates' contacts, rising to M3's gate
+    ("via1", 28, 2), ("via1", 28, 7), ("via2", 28, 7), ("m2", 28, 2, 14),
+    ("escape", 28, 29, 6), ("via2", 29, 4), ("m2", 29, 4, 6),
+    ("pad", 30, 4), ("via2", 30, 3), ("m2", 30, 3, 4),
+    ("pad", 30, 6), ("m2", 30, 6, 15),
+    # M0's clear sits in the upper half, on RESET0_B from below, its drain led to M0's Metal2
+    ("pad", 26, 12), ("via2", 26, 6), ("m2", 26, 6, 12),
+    ("escape", 27, 28, 11),
+    ("m3", 7, 17, 28),
+]
+
+# Long runs of each copy, drawn once: M1 to the slave's clocked inverter on copy 0, M3 on copy 1
+RUNS = [("m3", 3, 3, 30), ("m3", 15, 11, 30)]
+
+# Data input: the four data-inverter gates on one Metal2 column, a pin from the bottom edge
+D_COLUMN = MASTER_AXIS
+D_PADS = (4, 6, 12, 14)
+
+# Output inverter in the upper half, its gates on S2, Q on Metal2 to the top edge
+OUTPUT = [("un", 4, "mos_nf1", {"gate": "right", "w": OUT_N}),
+          ("up", 4, "mos_nf1", {"gate": "right", "w": OUT_P})]
+Q_COLUMN, OUT_GATE = 4, 5
+
+SUPPLY_COLUMNS = (0, 15, COLUMNS - 1)
+
+
+OTHER_HALF = {"n": "un", "p": "up", "un": "n", "up": "p"}
+
+
+def mirror_device(device, axis):
+    row, col, template, params = device
+    width = 3 if template == "mos_stack" or params.get("reach") == 2 else 2
+    flipped = dict(params)
+    if "gate" in params:
+        flipped["gate"] = "left" if params["gate"] == "right" else "right"
+    return OTHER_HALF[row], 2 * axis - col - width + 1, template, flipped
+
+
+def mirror_wire(wire, axis):
+    kind, *args = wire
+    col = lambda c: 2 * axis - c          # noqa: E731
+    track = lambda t: TRACKS - t           # noqa: E731
+    if kind == "strap":
+        return ("strap_up", col(args[0]), args[1], args[2])
+    if kind in ("source", "cap"):
+        return (kind, OTHER_HALF[args[0]], col(args[1]), args[2])
+    if kind == "pad":
+        return (kind, col(args[0]), track(args[1]), *(-grow for grow in args[2:]))
+    if kind in ("via1", "via2"):
+        return (kind, col(args[0]), track(args[1]))
+    if kind == "escape":
+        return (kind, col(args[0]), col(args[1]), track(args[2]))
+    if kind == "m2":
+        return (kind, col(args[0]), track(args[1]), track(args[2]))
+    if kind == "m1v":
+        return (kind, col(args[0]), track(args[1]), track(args[2]))
+    if kind in ("m1", "m3"):
+        return (kind, track(args[0]), col(args[1]), col(args[2]))
+    raise ValueError(f"no mirror for wire {wire}")
+
+
+class Flop:
+    def __init__(self):
+        self.s = Slice(NAME, COLUMNS)
+        self.b = self.s.b
+        self.t = self.s.tech
+
+    def devices(self):
+        lower = SLAVE + MASTER
+        upper = [mirror_device(d, SLAVE_AXIS) for d in SLAVE] + [mirror_device(d, MASTER_AXIS) for d in MASTER]
+        return lower + upper + SLAVE_CLEARS + OUTPUT
+
+    def wires(self):
+        lower = SLAVE_WIRES + MASTER_WIRES
+        upper = ([mirror_wire(w, SLAVE_AXIS) for w in SLAVE_WIRES]
+                 + [mirror_wire(w, MASTER_AXIS) for w in MASTER_WIRES])
+        return lower + upper + SLAVE_CLEAR_WIRES + RUNS
+
+    # ---- rows
+    def rows(self):
+        s = self.s
+        placed = {"n": (0, False, "nmos"), "p": (s.mid, True, "pmos"), "up": (s.mid, False, "pmos"),
+                  "un": (s.height, True, "nmos")}
+        for row, (y, mirror, kind) in placed.items():
+            devices = [(col, template, params) for r, col, template, params in self.devices() if r == row]
+            s.mos_row(kind, RING, devices, y, mirror)
+
+    # ---- wires
+    def half_of(self, row):
+        return "lower" if row in ("n", "p") else "upper"
+
+    def kind_of(self, row):
+        return "nmos" if row in ("n", "un") else "pmos"
+
+    def draw(self, wire):
+        s = self.s
+        kind, *args = wire
+        if kind == "strap":
+            col, wn, wp = args
+            (n_lo, _), _ = s.finger("nmos", wn, "lower")
+            (_, p_hi), _ = s.finger("pmos", wp, "lower")
+            s.m1(col, n_lo - 50, p_hi + 50)
+        elif kind == "strap_up":
+            col, wn, wp = args
+            (p_lo, _), _ = s.finger("pmos", wp, "upper")
+            (_, n_hi), _ = s.finger("nmos", wn, "upper")
+            s.m1(col, p_lo - 50, n_hi + 50)
+        elif kind == "source":
+            row, col, w = args
+            (lo, hi), _ = s.finger(self.kind_of(row), w, self.half_of(row))
+            vss, half_vdd = um(s.t.vss_rail), um(s.t.vdd_rail) // 2
+            rail = {"n": vss, "p": s.mid - half_vdd, "up": s.mid + half_vdd, "un": s.height - vss}[row]
+            s.m1(col, rail, lo + 50 if row in ("n", "up") else hi - 50)
+        elif kind == "cap":
+            row, col, w = args
+            (lo, hi), _ = s.finger(self.kind_of(row), w, self.half_of(row))
+            half = snap(-(-round(self.t.rule("M1.d") * 1e6) // 290) / 2)
+            middle = (lo + hi) // 2
+            self.b.rect("Metal1.drawing", s.column_x(col) - 145, middle - half, s.column_x(col) + 145, middle + half)
+        elif kind == "pad":
+            s.gate_pad(*args)
+        elif kind == "escape":
+            pad, via, track = args
+            y = s.track_y(track)
+            x0, x1 = sorted((s.column_x(pad), s.column_x(via)))
+            self.b.rect("Metal1.drawing", x0 - 145, y - 105, x1 + 145, y + 105)
+            s.via1(via, track)
+        elif kind == "via1":
+            s.via1(*args)
+        elif kind == "via2":
+            s.via2(*args)
+        elif kind == "m2":
+            col, t0, t1 = args
+            s.m2(col, s.track_y(t0), s.track_y(t1))
+        elif kind == "m1v":
+            col, t0, t1 = args
+            s.m1(col, s.track_y(min(t0, t1)) - 80, s.track_y(max(t0, t1)) + 80)
+        elif kind == "m1":
+            track, c0, c1 = args
+            y = s.track_y(track)
+            x0, x1 = sorted((s.column_x(c0), s.column_x(c1)))
+            self.b.rect("Metal1.drawing", x0 - 80, y - 80, x1 + 80, y + 80)
+        elif kind == "m3":
+            track, c0, c1 = args
+            s.m3(track, min(c0, c1), max(c0, c1))
+        else:
+            raise ValueError(f"unknown wire {wire}")
+
+    def data_and_output(self):
+        s = self.s
+        for track in D_PADS:
+            s.gate_pad(D_COLUMN, track)
+        half = self.s.grids.routing[s.t.supply_routing].vertical.width // 2
+        cx = s.column_x(D_COLUMN)
+        self.b.pin("Metal2", "D", cx - half, 0, cx + half, s.track_y(max(D_PADS)) + 145)
+
+        # Output gates joined on Metal1, their net taken from S2's track
+        (_, _), p_pad = s.finger("pmos", OUT_P, "upper")
+        (_, _), n_pad = s.finger("nmos", OUT_N, "upper")
+        s.m1(OUT_GATE, p_pad - 80, n_pad + 80)
+        pad_half = self.t.rule_dbu("Cnt.a") // 2 + self.t.rule_dbu("Cnt.d")
+        gate_half = self.t.rule_dbu("Gat.a") // 2
+        self.b.rect("GatPoly.drawing", OUT_GATE * s.x - gate_half, p_pad - pad_half,
+                    s.column_x(OUT_GATE) + pad_half, n_pad + pad_half)
+        s.via1(OUT_GATE, 14)
+        s.via2(OUT_GATE, 11)
+        s.m2(OUT_GATE, s.track_y(11), s.track_y(14))
+        for row, w in (("up", OUT_P), ("un", OUT_N)):
+            self.draw(("source", row, OUT_GATE, w))
+        self.draw(("strap_up", Q_COLUMN, OUT_N, OUT_P))
+        s.via1(Q_COLUMN, 16)
+        cx = s.column_x(Q_COLUMN)
+        self.b.pin("Metal2", "Q", cx - half, s.track_y(16) - 145, cx + half, s.height)
+
+    def pins(self):
+        s = self.s
+        h = s.grids.routing[s.t.strap_routing].horizontal
+        for name, track in PINS_M3.items():
+            for net, y in ((name, s.track_y(track)), (RENAME[name], s.track_y(TRACKS - track))):
+                self.b.pin("Metal3", net, 0, y - h.width // 2, s.width, y + h.width // 2)
+
+    def build(self):
+        s = self.s
+        s.tap_bands()
+        self.rows()
+        s.rails()
+        s.straps()
+        for wire in self.wires():
+            self.draw(wire)
+        self.data_and_output()
+        self.pins()
+        s.supply_stacks(SUPPLY_COLUMNS)
+        return s.finish()
+
+
+def build():
+    return Flop().build()
+
+
+if __name__ == "__main__":
+    generate(NAME, build, sys.argv)

@@ -51,11 +51,9 @@ model libraries, `.temp` and `.param vdd`.
 | `benches/latch_a1.py` | `dhs_latch_dice` | `single_copy_changes`, `both_copy_writes` | the latch holding against D while one G copy alone opens for 1 ns (each copy, both stored values), and while both copies open together |
 | `benches/dffr_a1.py` | `dhs_dffr_dice` | `single_copy_changes`, `both_copy_writes`, `both_reset_clears` | the idle flop with D ≠ Q while one clock copy alone pulses for 150 ps and 1 ns, or one reset copy alone is low for 1 ns (each copy, both stored values), and while both copies write or clear together |
 
-`signoff` does not run `benches/dffr_a1.py` yet, because the flop has no layout to extract. Until it
-has one, `tests/test_dffr_a1_bench.py` runs the bench on the flop's schematic at tt.
 `benches/dffr_transfer.py` is a study, not a sign-off bench. It scales the flop's clocked inverters
-and shortens the clock pulse until the slave no longer takes the master's value, and it wrote
-`reports/dffr-transfer.md`.
+and shortens the clock pulse until the slave no longer takes the master's value, on the schematic
+or on a netlist you name, and it wrote `reports/dffr-transfer.md`.
 
 On a missing input, an ngspice error or an output line it cannot read, the bench exits 1 and prints
 no figure. Note that the extracted `dhs_endtap` holds no NWell-to-substrate junction, so

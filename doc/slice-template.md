@@ -124,6 +124,7 @@ or a space between two cores breaks the diffusion.
 |---|---|---|
 | `dhs_endtap` | 2 X (1.02) | 7.7112 um² |
 | `dhs_latch_dice` | 15 X (7.65) | 57.834 um² |
+| `dhs_dffr_dice` | 33 X (16.83) | 127.23 um² |
 
 ## The DICE latch
 
@@ -148,29 +149,69 @@ this over when it is built.
 
 ## The DICE flip-flop
 
-`dhs_dffr_dice` is drawn as a circuit so far, in its CDL. Its layout, LEF and sign-off entry are
-still to come (finding F3 of the design review). The master is a DICE latch that is open while both
-clock copies are low. Each copy has its own data inverter and transmission gate, so copy 0 writes
-!D onto M0 and copy 1 writes it onto M2. The slave is a DICE latch that is open while both copies
-are high, and each copy writes one node through a clocked inverter (S0 ← !M1 and S2 ← !M3). While a
-copy writes, its node's pull-down is cut off by an NMOS on that copy's CK_N, so the clocked inverter
-does not fight the ring (finding F1). A clear needs both RESET_B copies low. Each copy pulls one
-master node and one slave node high through a PMOS (M0 and S0 for copy 0, M2 and S2 for copy 1),
-so the clear works with the clock at either level. Q = !S2.
+`dhs_dffr_dice` stores in two DICE latches. The master is open while both clock copies are low.
+Each copy has its own data inverter and transmission gate, so copy 0 writes !D onto M0 and copy 1
+writes it onto M2. The slave is open while both copies are high, and each copy writes one node
+through a clocked inverter (S0 ← !M1 and S2 ← !M3). A clear needs both RESET_B copies low. Each
+copy pulls one master node and one slave node high through a PMOS (M0 and S0 for copy 0, M2 and
+S2 for copy 1), so the clear works with the clock at either level. Q = !S2.
+
+A node that its copy writes loses the ring devices that would fight the write. While the master is
+open, M0 and M2 are cut off from both their ring NMOS and ring PMOS by series devices on their
+copy's CK and CK_N. While the slave is open, S0 and S2 lose their pull-down through an NMOS on
+their copy's CK_N. A copy that opens alone still reaches only its own node, which the other three
+nodes restore (findings F1 and F4 of the design review).
 
 | devices | NMOS | PMOS |
 |---|---|---|
-| master and slave rings | 0.30 | 0.30 |
+| master and slave rings, and their cut-off devices | 0.30 | 0.30 |
 | data inverters | 0.40 | 0.50 |
 | transmission gates | 0.70 | 0.50 |
 | slave clocked inverters (two in series) | 0.60 | 0.50 |
-| slave pull-down cut-off | 0.30 | |
 | clears | | 0.50 |
 | output inverter | 0.50 | 0.74 |
 
-The widths are finger widths in um, each device one finger of length 0.13. At ss, a clock pulse of
-both copies that lasts 150 ps moves the master's value into the slave in both directions, and one
-of 100 ps does not (`reports/dffr-transfer.md`).
+The widths are finger widths in um, each device one finger of length 0.13.
+
+### Floorplan
+
+Copy 0 is drawn in the lower half and copy 1 in the upper half. The slave occupies columns 1 to 17
+and the master columns 17 to 31. Within each latch the upper half is the lower half mirrored about
+an axis column (10 for the slave, 24 for the master) with the copies swapped, so every like-valued
+pair lies on opposite sides of an axis. The mirror also puts a node's drain and the gate in the
+other half that it drives on the same Metal2 column, so the four ring nodes cross the middle
+without a horizontal wire. The slave's two clears are placed outside the mirror, in free
+columns of each half, to keep the cell narrow.
+
+Each copy's clock and reset pins run as Metal3 across the cell, on the tracks that the bank uses
+for them (below). D is a Metal2 pin on column 24 from the bottom edge, where all four data-inverter
+gates sit, and Q is a Metal2 pin on column 4 to the top edge. Inside the cell, M1 runs on Metal3
+track 3 and M3 on track 15, from the master to the slave's clocked inverters. M0 and S0 share
+track 7 and M2 and S2 share track 11, each in its own latch's columns. S1 and S3 run on Metal1
+along the gap between the rows (tracks 5 and 13).
+
+| pin | layer | track or column |
+|---|---|---|
+| CK0_N, CK0, RESET0_B | Metal3 | tracks 4, 5, 6 |
+| RESET1_B, CK1, CK1_N | Metal3 | tracks 12, 13, 14 |
+| D | Metal2 | column 24, from the bottom edge |
+| Q | Metal2 | column 4, to the top edge |
+
+The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to edge.
+
+| drains | least edge-to-edge distance |
+|---|---|
+| M0 and M2 | 2.68 |
+| M1 and M3 | 5.692 |
+| S0 and S2 | 2.373 |
+| S1 and S3 | 2.847 |
+| neighbouring master nodes (M0 and M3, M1 and M2) | 1.02 |
+| neighbouring slave nodes (S0 and S3, S1 and S2) | 0.962 |
+| data-inverter outputs DN0 and DN1 | 1.154 |
+
+The distances were read from `build/gds/dhs_dffr_dice.gds` at 33 X with the same KLayout net
+extraction as the latch's, on 2026-12-19. At ss a clock pulse of both copies must last 500 ps for
+the slave of the extracted flop to take a 1 (`reports/dffr-transfer.md`).
 
 ## Technology and views
 
