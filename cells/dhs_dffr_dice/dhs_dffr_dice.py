@@ -34,7 +34,7 @@ CLEAR_P = 0.50
 OUT_N, OUT_P = 0.50, 0.74
 
 # Lower-half devices of each region: (row, first column, template, parameters). Row n is the NMOS
-# row at the bottom edge, p the PMOS row under the VDD rail.
+# row at the bottom edge, p the PMOS row under the VDD rail; up and un are the upper half's rows.
 SLAVE = [
     ("n", 4, "mos_stack", {"w": RING}),                       # VSS | F0 | S0: S1, then CK0_N
     ("n", 7, "mos_stack", {"w": WRITER_N}),                   # S0 | CN0 | VSS: CK0, then M1
@@ -65,7 +65,7 @@ MASTER = [
 #   source row col w       Metal1 from a source's contacts to its rail
 #   cap row col w          Metal1 over a finger's contacts grown to M1.d, where no strap runs
 #   pad col track [grow]   gate contact grown to M1.d, with a Via1
-#   escape pad via track   a gate contact over a strapped column, led on Metal1 to a Via1 beside it
+#   escape pad via track   a gate contact over a drain column, led on Metal1 to a Via1 beside it
 #   via1 / via2 col track
 #   m2 col track track
 #   m1 track col col       Metal1 along a track
