@@ -235,9 +235,9 @@ names the item of the architecture, section 14, that builds its test, and that p
        tracks clear of the supply straps (3 to 7 and 11 to 15) for the flop's own nets, and
        like-valued nodes whose PMOS face each other across the ntap band (0.96 um apart) need five
        columns between their drains. The floorplan that routes within that (copy 0 below, copy 1
-       above, each latch mirrored about its own axis) needs 33 X.
+       above, each latch mirrored about its own axis) needs 32 X.
      - medium
-     - None yet. ``dhs_dffr_dice`` is 33 X (127.23 um²) against the budget of 27 X and the goal of
+     - None yet. ``dhs_dffr_dice`` is 32 X (123.38 um²) against the budget of 27 X and the goal of
        118.4 um², and both stand in ``signoff/pending``.
      - ``signoff run signoff/dhs.toml`` (figure ``dhs_dffr_dice.area_um2``, 2026-12-19).
    * - F4

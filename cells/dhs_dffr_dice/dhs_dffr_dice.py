@@ -10,7 +10,7 @@ from dhs.slice import Slice, generate, snap  # noqa: E402
 from dhs.tech import um                # noqa: E402
 
 NAME = "dhs_dffr_dice"
-COLUMNS = 33
+COLUMNS = 32
 TRACKS = 18
 
 # Copy 0 is drawn in the lower half. The upper half holds copy 1, the lower half of each region
@@ -53,7 +53,7 @@ MASTER = [
     ("n", 24, "mos_nf1", {"gate": "left", "w": DATA_N}),      # VSS | DN0: D
     ("n", 26, "mos_nf1", {"gate": "left", "w": ACCESS_N}),    # DN0 | M0: CK0_N
     ("n", 28, "mos_stack", {"w": RING}),                      # M0 | G0 | VSS: CK0, then M1
-    ("p", 17, "mos_nf1", {"gate": "left", "w": RING}),        # VDD | M1: M0
+    ("p", 18, "mos_nf1", {"gate": "right", "w": RING}),       # M1 | VDD: M0
     ("p", 24, "mos_nf1", {"gate": "left", "w": DATA_P}),      # VDD | DN0: D
     ("p", 26, "mos_nf1", {"gate": "right", "w": ACCESS_P}),   # DN0 | M0: CK0
     ("p", 28, "mos_stack", {"w": RING}),                      # M0 | H0 | VDD: CK0_N, then M3
@@ -102,11 +102,11 @@ SLAVE_CLEAR_WIRES = [
 ]
 MASTER_WIRES = [
     ("source", "n", 19, RING), ("source", "n", 24, DATA_N), ("source", "n", 30, RING),
-    ("source", "p", 17, RING), ("source", "p", 24, DATA_P), ("source", "p", 30, RING),
+    ("source", "p", 19, RING), ("source", "p", 24, DATA_P), ("source", "p", 30, RING),
     ("source", "up", 26, CLEAR_P),
     ("strap", 18, RING, RING), ("strap", 25, DATA_N, DATA_P),
     ("cap", "p", 26, ACCESS_P), ("cap", "p", 27, ACCESS_P), ("cap", "n", 28, RING), ("cap", "p", 28, RING),
-    ("pad", 17, 6), ("via2", 17, 7), ("m2", 17, 6, 7),
+    ("pad", 19, 6), ("via2", 19, 7), ("m2", 19, 6, 7),
     ("via1", 18, 3), ("via2", 18, 3), ("m2", 18, 3, 12),
     ("pad", 20, 4), ("m2", 20, 4, 11),
     ("pad", 26, 4, 1), ("via2", 26, 4), ("m2", 26, 4, 4),
@@ -119,7 +119,7 @@ MASTER_WIRES = [
     # M0's clear sits in the upper half, on RESET0_B from below, its drain led to M0's Metal2
     ("pad", 26, 12), ("via2", 26, 6), ("m2", 26, 6, 12),
     ("escape", 27, 28, 11),
-    ("m3", 7, 17, 28),
+    ("m3", 7, 19, 28),
 ]
 
 # Long runs of each copy, drawn once: M1 to the slave's clocked inverter on copy 0, M3 on copy 1

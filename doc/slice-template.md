@@ -124,7 +124,7 @@ or a space between two cores breaks the diffusion.
 |---|---|---|
 | `dhs_endtap` | 2 X (1.02) | 7.7112 um² |
 | `dhs_latch_dice` | 15 X (7.65) | 57.834 um² |
-| `dhs_dffr_dice` | 33 X (16.83) | 127.23 um² |
+| `dhs_dffr_dice` | 32 X (16.32) | 123.38 um² |
 
 ## The DICE latch
 
@@ -176,7 +176,7 @@ The widths are finger widths in um, each device one finger of length 0.13.
 ### Floorplan
 
 Copy 0 is drawn in the lower half and copy 1 in the upper half. The slave occupies columns 1 to 17
-and the master columns 17 to 31. Within each latch the upper half is the lower half mirrored about
+and the master columns 18 to 30. Within each latch the upper half is the lower half mirrored about
 an axis column (10 for the slave, 24 for the master) with the copies swapped, so every like-valued
 pair lies on opposite sides of an axis. The mirror also puts a node's drain and the gate in the
 other half that it drives on the same Metal2 column, so the four ring nodes cross the middle
@@ -202,14 +202,14 @@ The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to ed
 | drains | least edge-to-edge distance |
 |---|---|
 | M0 and M2 | 2.68 |
-| M1 and M3 | 5.692 |
+| M1 and M3 | 5.82 |
 | S0 and S2 | 2.373 |
 | S1 and S3 | 2.847 |
-| neighbouring master nodes (M0 and M3, M1 and M2) | 1.02 |
+| neighbouring master nodes (M0 and M3, M1 and M2) | 1.085 |
 | neighbouring slave nodes (S0 and S3, S1 and S2) | 0.962 |
 | data-inverter outputs DN0 and DN1 | 1.154 |
 
-The distances were read from `build/gds/dhs_dffr_dice.gds` at 33 X with the same KLayout net
+The distances were read from `build/gds/dhs_dffr_dice.gds` at 32 X with the same KLayout net
 extraction as the latch's, on 2026-12-19. At ss a clock pulse of both copies must last 500 ps for
 the slave of the extracted flop to take a 1 (`reports/dffr-transfer.md`).
 
