@@ -93,7 +93,7 @@ names the item of the architecture, section 14, that builds its test, and that p
        ``.ic`` and runs about 2.5 ns, bisection takes 6 steps, and constraint tables shrink to
        2 × 2 if the time is still over.
      - The report "CI time, measured on 2 cores" holds the stage table, last measured with the
-       flip-flop (128 s in all, at commit 5285f2e). The characterisation stage waits for item 4.
+       flip-flop (122 s in all, at commit 9ce6494). The characterisation stage waits for item 4.
    * - D8
      - The strike study as written needed 2,760 transients a landing. The scan flop's deck alone
        took 69 min in one thread.
