@@ -251,9 +251,9 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The ``logic`` check of the extracted flop at tt and ss (``signoff run signoff/dhs.toml``,
        2026-12-19), which failed 3 of 15 steps before the change.
    * - F5
-     - The slave still fights its ring PMOS when it takes a 1, so at ss the extracted flop needs a
-       clock pulse of 500 ps of both copies. With the clocked inverters at half width it fails
-       even with 1 ns.
+     - The slave still fights its ring PMOS when it takes a 1, so at ss the extracted flop takes a
+       1 from a clock pulse of both copies of 500 ps but not of 300 ps. With the clocked inverters
+       at half width it fails even with 1 ns.
      - medium
      - None yet. Cutting S0 and S2 off from their ring PMOS while the slave is open, as the master
        does, would remove the fight.

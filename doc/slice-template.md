@@ -180,8 +180,10 @@ and the master columns 18 to 30. Within each latch the upper half is the lower h
 an axis column (10 for the slave, 24 for the master) with the copies swapped, so every like-valued
 pair lies on opposite sides of an axis. The mirror also puts a node's drain and the gate in the
 other half that it drives on the same Metal2 column, so the four ring nodes cross the middle
-without a horizontal wire. The slave's two clears are placed outside the mirror, in free
-columns of each half, to keep the cell narrow.
+without a horizontal wire. The master's clear for M0 sits in the upper half and the one for M2 in
+the lower half, in the gaps beside the data inverters, where each is far from its like-valued
+node. The slave's two clears are placed outside the mirror, in free columns of each half, to keep
+the cell narrow.
 
 Each copy's clock and reset pins run as Metal3 across the cell, on the tracks that the bank uses
 for them (below). D is a Metal2 pin on column 24 from the bottom edge, where all four data-inverter
@@ -210,8 +212,8 @@ The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to ed
 | data-inverter outputs DN0 and DN1 | 1.154 |
 
 The distances were read from `build/gds/dhs_dffr_dice.gds` at 32 X with the same KLayout net
-extraction as the latch's, on 2026-12-19. At ss a clock pulse of both copies must last 500 ps for
-the slave of the extracted flop to take a 1 (`reports/dffr-transfer.md`).
+extraction as the latch's, on 2026-12-19. At ss the slave of the extracted flop takes a 1 from a
+clock pulse of both copies that lasts 500 ps, and not from one of 300 ps (`reports/dffr-transfer.md`).
 
 ## Technology and views
 
