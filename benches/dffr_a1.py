@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dhs import spice  # noqa: E402
-from dhs.spice import bench_main, end_measures, end_values, level, run  # noqa: E402
+from dhs.spice import bench_main, case_deck, copy_source, end_values, level, run  # noqa: E402
 
 CELL = "dhs_dffr_dice"
 PORTS = ("D", "CK0", "CK0_N", "CK1", "CK1_N", "RESET0_B", "RESET1_B", "Q", "VDD", "VSS")
@@ -15,13 +15,10 @@ MASTER = ("m0", "m1", "m2", "m3")
 SLAVE = ("s0", "s1", "s2", "s3")
 NODES = MASTER + SLAVE + ("q",)
 
-# Pulses and run, in ns
-START = 0.2
-EDGE = 0.02
+# Pulse widths, in ns
 SHORT = 0.15
 LONG = 1.0
-STOP = 2.5
-STEP = 0.005
+START, EDGE, STOP, STEP = spice.PULSE_START, spice.PULSE_EDGE, spice.RUN_STOP, spice.RUN_STEP
 
 
 @dataclass(frozen=True)
@@ -86,11 +83,8 @@ def check_ports(netlist: Path) -> None:
     spice.check_ports(netlist, CELL, PORTS)
 
 
-def source(vdd: float, width: float, pulsed: bool, active_low: bool) -> str:
-    idle, active = (vdd, 0.0) if active_low else (0.0, vdd)
-    if not pulsed:
-        return f"{idle:g}"
-    return spice.pulse(idle, active, START, width, EDGE, STOP)
+def source(case: Case, vdd: float, pulsed: bool, active_low: bool) -> str:
+    return copy_source(vdd, pulsed, active_low, START, case.width, EDGE, STOP)
 
 
 def case_lines(case: Case, vdd: float) -> list[str]:
@@ -102,9 +96,9 @@ def case_lines(case: Case, vdd: float) -> list[str]:
     for k in (0, 1):
         clocked, reset = k in case.clocks, k in case.resets
         high = case.clock_high
-        lines += [f"Vck{k}_{name} ck{k}_{name} 0 {source(vdd, case.width, clocked, high)}",
-                  f"Vck{k}n_{name} ck{k}n_{name} 0 {source(vdd, case.width, clocked, not high)}",
-                  f"Vrst{k}b_{name} rst{k}b_{name} 0 {source(vdd, case.width, reset, True)}"]
+        lines += [f"Vck{k}_{name} ck{k}_{name} 0 {source(case, vdd, clocked, high)}",
+                  f"Vck{k}n_{name} ck{k}n_{name} 0 {source(case, vdd, clocked, not high)}",
+                  f"Vrst{k}b_{name} rst{k}b_{name} 0 {source(case, vdd, reset, True)}"]
     lines.append(f"X{name} d_{name} ck0_{name} ck0n_{name} ck1_{name} ck1n_{name} rst0b_{name} rst1b_{name} "
                  f"q_{name} vdd_{name} vss_{name} {CELL}")
     start = held(case.stored, case.data)
@@ -112,20 +106,12 @@ def case_lines(case: Case, vdd: float) -> list[str]:
     return lines
 
 
-def deck(corner: str, header: Path, netlist: Path, vdd: float) -> str:
-    lines = [f"* {CELL} clock and reset copies at {corner}, VDD = {vdd:g} V",
-             f'.include "{header}"',
-             f'.include "{netlist}"']
-    for case in CASES:
-        lines += [""] + case_lines(case, vdd)
-
-    # Read every node at the end of the run
-    lines += ["", ".control", f"tran {STEP:g}n {STOP:g}n 0 {STEP:g}n"]
-    for case in CASES:
-        probes = {node: f"x{case.name}.{node}" if node != "q" else f"q_{case.name}" for node in NODES}
-        lines += end_measures(case.name, probes, STOP)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def deck(corner: str, header: Path, netlist: Path, vdd: float, runs: tuple[Case, ...] = CASES) -> str:
+    cases = [(case.name, case_lines(case, vdd),
+              {node: f"x{case.name}.{node}" if node != "q" else f"q_{case.name}" for node in NODES})
+             for case in runs]
+    return case_deck(f"* {CELL} clock and reset copies at {corner}, VDD = {vdd:g} V", header, netlist, cases,
+                     STEP, STOP)
 
 
 def readings(text: str) -> dict[str, dict[str, float]]:

@@ -1,14 +1,14 @@
 """Flip-flop slave transfer margin"""
 from __future__ import annotations
 
-import importlib.util
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from dhs import spice  # noqa: E402
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+import dffr_a1 as bench  # noqa: E402
+from dhs import spice    # noqa: E402
 
 CDL = ROOT / "cells/dhs_dffr_dice/dhs_dffr_dice.cdl"
 # The clocked inverters are the only devices on their stacks' inner nodes
@@ -17,12 +17,6 @@ WRITER_NETS = {"cn0", "cn1", "cp0", "cp1"}
 # Clocked-inverter width factors and both-copy clock pulses (ns) tried
 FACTORS = (1.0, 0.75, 0.5, 0.33)
 PULSES = (1.0, 0.7, 0.5, 0.3, 0.15, 0.1)
-
-_spec = importlib.util.spec_from_file_location("dffr_a1", ROOT / "benches/dffr_a1.py")
-bench = importlib.util.module_from_spec(_spec)
-sys.modules[_spec.name] = bench
-_spec.loader.exec_module(bench)
-
 
 def scaled(netlist: str, factor: float) -> str:
     """A CDL or extracted netlist of the flop with its clocked-inverter widths scaled, kept on the 5 nm grid."""
@@ -65,14 +59,13 @@ def main(corner: str, folder: Path, netlist: Path = CDL) -> int:
     folder.mkdir(parents=True, exist_ok=True)
     header.write_text(f"* {corner}\n" + spice.corner_header(corner))
     runs = cases()
-    bench.CASES = runs
     print(f"| width factor | {' | '.join(f'{round(p * 1000)} ps' for p in PULSES)} |")
     print(f"|---|{'---|' * len(PULSES)}")
     for factor in FACTORS:
         print(f"dffr_transfer {corner}: clocked inverters at {factor:g} of their width", file=sys.stderr)
         deck_netlist = folder / f"flop_{factor:g}.spice"
         deck_netlist.write_text(scaled(text, factor))
-        output = spice.run(folder / f"run_{factor:g}", bench.deck(corner, header, deck_netlist, vdd), "transfer")
+        output = spice.run(folder / f"run_{factor:g}", bench.deck(corner, header, deck_netlist, vdd, runs), "transfer")
         found = writes(output, vdd, runs)
         print(f"| {factor:g} | {' | '.join(found[p] for p in PULSES)} |")
     return 0

@@ -7,18 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dhs import spice  # noqa: E402
-from dhs.spice import bench_main, end_measures, end_values, level, run  # noqa: E402
+from dhs.spice import bench_main, case_deck, copy_source, end_values, level, run  # noqa: E402
 
 CELL = "dhs_latch_dice"
 PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
 NODES = ("x0", "x1", "x2", "x3", "q0", "q1")
 
-# Gate pulse and run, in ns
-START = 0.2
-EDGE = 0.02
+# Gate pulse width, in ns
 WIDTH = 1.0
-STOP = 2.5
-STEP = 0.005
+START, EDGE, STOP, STEP = spice.PULSE_START, spice.PULSE_EDGE, spice.RUN_STOP, spice.RUN_STEP
 
 
 @dataclass(frozen=True)
@@ -53,13 +50,6 @@ def check_ports(netlist: Path) -> None:
     spice.check_ports(netlist, CELL, PORTS)
 
 
-def pulse(vdd: float, raised: bool, inverted: bool) -> str:
-    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    if not raised:
-        return f"{low:g}"
-    return spice.pulse(low, high, START, WIDTH, EDGE, STOP)
-
-
 def copy_lines(case: Case, vdd: float) -> list[str]:
     name = case.name
     lines = [f"* {case.describe()}",
@@ -68,8 +58,8 @@ def copy_lines(case: Case, vdd: float) -> list[str]:
              f"Vd_{name} d_{name} 0 {(1 - case.stored) * vdd:g}"]
     for k in (0, 1):
         raised = k in case.copies
-        lines += [f"Vg{k}_{name} g{k}_{name} 0 {pulse(vdd, raised, False)}",
-                  f"Vg{k}n_{name} g{k}n_{name} 0 {pulse(vdd, raised, True)}"]
+        lines += [f"Vg{k}_{name} g{k}_{name} 0 {copy_source(vdd, raised, False, START, WIDTH, EDGE, STOP)}",
+                  f"Vg{k}n_{name} g{k}n_{name} 0 {copy_source(vdd, raised, True, START, WIDTH, EDGE, STOP)}"]
     lines.append(f"X{name} d_{name} g0_{name} g0n_{name} g1_{name} g1n_{name} "
                  f"q0_{name} q1_{name} vdd_{name} vss_{name} {CELL}")
     start = held(case.stored)
@@ -78,20 +68,10 @@ def copy_lines(case: Case, vdd: float) -> list[str]:
 
 
 def deck(corner: str, header: Path, netlist: Path, vdd: float) -> str:
-    lines = [f"* {CELL} gate copy writes at {corner}, VDD = {vdd:g} V",
-             f'.include "{header}"',
-             f'.include "{netlist}"']
-    for case in CASES:
-        lines += [""] + copy_lines(case, vdd)
-
-    # Read every node at the end of the run
-    lines += ["", ".control", f"tran {STEP:g}n {STOP:g}n 0 {STEP:g}n"]
-    for case in CASES:
-        probes = {node: f"x{case.name}.{node}" if node.startswith("x") else f"{node}_{case.name}"
-                  for node in NODES}
-        lines += end_measures(case.name, probes, STOP)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    cases = [(case.name, copy_lines(case, vdd),
+              {node: f"x{case.name}.{node}" if node.startswith("x") else f"{node}_{case.name}" for node in NODES})
+             for case in CASES]
+    return case_deck(f"* {CELL} gate copy writes at {corner}, VDD = {vdd:g} V", header, netlist, cases, STEP, STOP)
 
 
 def readings(text: str) -> dict[str, dict[str, float]]:

@@ -123,6 +123,13 @@ class Slice:
     def vdd_stack(self, column: int):
         self.stack(column, self.t.vdd_tracks)
 
+    def frame(self, supply_columns):
+        """What every logic slice has: tap bands, rails, supply straps and the listed supply stacks."""
+        self.tap_bands()
+        self.rails()
+        self.straps()
+        self.supply_stacks(supply_columns)
+
     def supply_stacks(self, columns):
         """VSS stacks at both edges and a VDD stack in the middle of each listed column."""
         for column in columns:

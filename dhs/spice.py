@@ -177,9 +177,20 @@ def level(volts: float, vdd: float) -> int | None:
     return None
 
 
+# Copy benches: pulse start and edge, run length and time step, in ns (every copy runs about 2.5 ns, D7)
+PULSE_START, PULSE_EDGE, RUN_STOP, RUN_STEP = 0.2, 0.02, 2.5, 0.005
+
+
 def pulse(idle: float, active: float, start: float, width: float, edge: float, stop: float) -> str:
     """A PULSE source that leaves idle once, for width at mid-swing; times in ns, period well past stop."""
     return f"PULSE({idle:g} {active:g} {start:g}n {edge:g}n {edge:g}n {width - edge:g}n {10 * stop:g}n)"
+
+
+def copy_source(vdd: float, pulsed: bool, active_low: bool, start: float, width: float, edge: float,
+                stop: float) -> str:
+    """A control copy's source: its idle level, or one pulse to its active level; times in ns."""
+    idle, active = (vdd, 0.0) if active_low else (0.0, vdd)
+    return pulse(idle, active, start, width, edge, stop) if pulsed else f"{idle:g}"
 
 
 def check_ports(netlist: Path, cell: str, ports: tuple[str, ...]) -> None:
@@ -197,6 +208,21 @@ def check_ports(netlist: Path, cell: str, ports: tuple[str, ...]) -> None:
 def end_measures(case: str, probes: dict[str, str], time: float) -> list[str]:
     """meas lines that print each node's probe at time (ns) as case_node, for end_values."""
     return [f"meas tran {case}_{node} find v({probe}) at={time:g}n" for node, probe in probes.items()]
+
+
+def case_deck(title: str, header: Path, netlist: Path, cases, step: float, stop: float) -> str:
+    """One deck of many cell copies: cases are (name, source and instance lines, node -> probe),
+    read at the end of one transient of fixed step (ns)."""
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    for _, case_lines, _ in cases:
+        lines += [""] + case_lines
+
+    # Read every node at the end of the run
+    lines += ["", ".control", f"tran {step:g}n {stop:g}n 0 {step:g}n"]
+    for name, _, probes in cases:
+        lines += end_measures(name, probes, stop)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def end_values(text: str, cases, nodes) -> dict[str, dict[str, float]]:

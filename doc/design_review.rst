@@ -234,8 +234,9 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The flop does not fit its column budget. The six bank tracks leave four of the ten Metal3
        tracks clear of the supply straps (3 to 7 and 11 to 15) for the flop's own nets, and
        like-valued nodes whose PMOS face each other across the ntap band (0.96 um apart) need five
-       columns between their drains. The floorplan that routes within that (copy 0 below, copy 1
-       above, each latch mirrored about its own axis) needs 32 X.
+       columns between their drains. The floorplan drawn within that (copy 0 below, copy 1 above,
+       each latch mirrored about its own axis) takes 32 X, and the variants worked out in this
+       issue did not come below it.
      - medium
      - None yet. ``dhs_dffr_dice`` is 32 X (123.38 um²) against the budget of 27 X and the goal of
        118.4 um², and both stand in ``signoff/pending``.

@@ -1,17 +1,10 @@
 """Tests of benches/dffr_transfer.py without ngspice."""
-import importlib.util
-import sys
-from pathlib import Path
-
 import pytest
 
+import benchkit
 from dhs import spice
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("dffr_transfer", ROOT / "benches/dffr_transfer.py")
-study = importlib.util.module_from_spec(spec)
-sys.modules[spec.name] = study
-spec.loader.exec_module(study)
+study = benchkit.load(benchkit.ROOT / "benches/dffr_transfer.py", "dffr_transfer")
 
 
 def test_scales_only_the_eight_writers():

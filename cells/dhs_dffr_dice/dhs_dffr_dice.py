@@ -6,12 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dhs.slice import Slice, generate, snap  # noqa: E402
+from dhs.slice import TEMPLATE, Slice, generate, snap  # noqa: E402
 from dhs.tech import um                # noqa: E402
 
 NAME = "dhs_dffr_dice"
 COLUMNS = 32
-TRACKS = 18
+TRACKS = TEMPLATE.height_y
 
 # Copy 0 is drawn in the lower half. The upper half holds copy 1, the lower half of each region
 # mirrored about the region's axis column, so that every like-valued pair lies on opposite sides
@@ -205,6 +205,9 @@ class Flop:
     def kind_of(self, row):
         return "nmos" if row in ("n", "un") else "pmos"
 
+    def m1_half(self):
+        return self.s.grids.routing[self.s.t.supply_routing].horizontal.width // 2
+
     def draw(self, wire):
         s = self.s
         kind, *args = wire
@@ -247,12 +250,14 @@ class Flop:
             s.m2(col, s.track_y(t0), s.track_y(t1))
         elif kind == "m1v":
             col, t0, t1 = args
-            s.m1(col, s.track_y(min(t0, t1)) - 80, s.track_y(max(t0, t1)) + 80)
+            half = self.m1_half()
+            s.m1(col, s.track_y(min(t0, t1)) - half, s.track_y(max(t0, t1)) + half)
         elif kind == "m1":
             track, c0, c1 = args
             y = s.track_y(track)
             x0, x1 = sorted((s.column_x(c0), s.column_x(c1)))
-            self.b.rect("Metal1.drawing", x0 - 80, y - 80, x1 + 80, y + 80)
+            half = self.m1_half()
+            self.b.rect("Metal1.drawing", x0 - half, y - half, x1 + half, y + half)
         elif kind == "m3":
             track, c0, c1 = args
             s.m3(track, min(c0, c1), max(c0, c1))
@@ -270,7 +275,7 @@ class Flop:
         # Output gates joined on Metal1, their net taken from S2's track
         (_, _), p_pad = s.finger("pmos", OUT_P, "upper")
         (_, _), n_pad = s.finger("nmos", OUT_N, "upper")
-        s.m1(OUT_GATE, p_pad - 80, n_pad + 80)
+        s.m1(OUT_GATE, p_pad - self.m1_half(), n_pad + self.m1_half())
         pad_half = self.t.rule_dbu("Cnt.a") // 2 + self.t.rule_dbu("Cnt.d")
         gate_half = self.t.rule_dbu("Gat.a") // 2
         self.b.rect("GatPoly.drawing", OUT_GATE * s.x - gate_half, p_pad - pad_half,
@@ -294,15 +299,12 @@ class Flop:
 
     def build(self):
         s = self.s
-        s.tap_bands()
+        s.frame(SUPPLY_COLUMNS)
         self.rows()
-        s.rails()
-        s.straps()
         for wire in self.wires():
             self.draw(wire)
         self.data_and_output()
         self.pins()
-        s.supply_stacks(SUPPLY_COLUMNS)
         return s.finish()
 
 

@@ -150,16 +150,13 @@ class Latch:
 
     def build(self):
         s = self.s
-        s.tap_bands()
+        s.frame(SUPPLY_COLUMNS)
         self.rows()
-        s.rails()
-        s.straps()
         self.sources()
         self.straps()
         self.output_gates()
         self.ring()
         self.access()
-        s.supply_stacks(SUPPLY_COLUMNS)
         return s.finish()
 
 
