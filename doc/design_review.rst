@@ -234,12 +234,13 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The flop does not fit its column budget. The six bank tracks leave four of the ten Metal3
        tracks clear of the supply straps (3 to 7 and 11 to 15) for the flop's own nets, and
        like-valued nodes whose PMOS face each other across the ntap band (0.96 um apart) need five
-       columns between their drains. The floorplan drawn within that (copy 0 below, copy 1 above,
-       each latch mirrored about its own axis) takes 32 X, and the variants worked out in this
-       issue did not come below it.
+       columns between their drains. The first floorplan (copy 0 below, copy 1 above, each latch
+       mirrored about its own axis) took 32 X, 123.38 um², over the area goal of 118.4 um².
      - medium
-     - None yet. ``dhs_dffr_dice`` is 32 X (123.38 um²) against the budget of 27 X and the goal of
-       118.4 um², and both stand in ``signoff/pending``.
+     - The slave's halves are drawn apart instead of mirrored: S0's PMOS drains lie in columns 1
+       to 5 and S2's in 10 to 14, and each clear sits beside its node's ring PMOS and writer. The
+       flop is 30 X (115.67 um²) and meets the area goal. It is still over the budget of 27 X,
+       which stands in ``signoff/pending``.
      - ``signoff run signoff/dhs.toml`` (figure ``dhs_dffr_dice.area_um2``, 2026-12-19).
    * - F4
      - The data inverter and transmission gate could not write the master against its ring. With

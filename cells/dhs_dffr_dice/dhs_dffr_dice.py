@@ -10,13 +10,14 @@ from dhs.slice import TEMPLATE, Slice, generate, snap  # noqa: E402
 from dhs.tech import um                # noqa: E402
 
 NAME = "dhs_dffr_dice"
-COLUMNS = 32
+COLUMNS = 30
 TRACKS = TEMPLATE.height_y
 
-# Copy 0 is drawn in the lower half. The upper half holds copy 1, the lower half of each region
-# mirrored about the region's axis column, so that every like-valued pair lies on opposite sides
-# of an axis and every node that a gate in the other half needs rises on one Metal2 column.
-SLAVE_AXIS, MASTER_AXIS = 10, 24
+# Copy 0 is drawn in the lower half and copy 1 in the upper half. The master's upper half is its
+# lower half mirrored about the D column, so every like-valued pair lies on opposite sides of it and
+# every node that a gate in the other half needs rises on one Metal2 column. The slave's halves are
+# drawn apart: S0's PMOS drains lie in columns 1 to 5 and S2's in columns 10 to 14.
+MASTER_AXIS = 22
 
 # Copy 0 -> copy 1
 RENAME = {"M0": "M2", "M1": "M3", "M2": "M0", "M3": "M1", "S0": "S2", "S1": "S3", "S2": "S0", "S3": "S1",
@@ -33,35 +34,41 @@ WRITER_N, WRITER_P = 0.60, 0.50
 CLEAR_P = 0.50
 OUT_N, OUT_P = 0.50, 0.74
 
-# Lower-half devices of each region: (row, first column, template, parameters). Row n is the NMOS
-# row at the bottom edge, p the PMOS row under the VDD rail; up and un are the upper half's rows.
+# Devices: (row, first column, template, parameters). Row n is the NMOS row at the bottom edge,
+# p the PMOS row under the VDD rail; up and un are the upper half's PMOS and NMOS rows.
 SLAVE = [
     ("n", 4, "mos_stack", {"w": RING}),                       # VSS | F0 | S0: S1, then CK0_N
     ("n", 7, "mos_stack", {"w": WRITER_N}),                   # S0 | CN0 | VSS: CK0, then M1
     ("n", 13, "mos_nf1", {"gate": "right", "w": RING}),       # S1 | VSS: S2
-    ("p", 3, "mos_stack", {"w": WRITER_P}),                   # VDD | CP0 | S0: M1, then CK0_N
-    ("p", 6, "mos_nf1", {"gate": "right", "w": RING}),        # S0 | VDD: S3
+    ("p", 1, "mos_nf1", {"gate": "right", "w": CLEAR_P}),     # S0 | VDD: RESET0_B
+    ("p", 3, "mos_nf1", {"gate": "left", "w": RING}),         # VDD | S0: S3
+    ("p", 5, "mos_stack", {"w": WRITER_P}),                   # S0 | CP0 | VDD: CK0_N, then M1
     ("p", 12, "mos_nf1", {"gate": "left", "w": RING}),        # VDD | S1: S0
 ]
-# The slave's clears are not mirrored: copy 1's sits in the upper half's gap, clear of S0's drains
-SLAVE_CLEARS = [
-    ("p", 1, "mos_nf1", {"gate": "right", "w": CLEAR_P}),     # S0' | VDD: RESET0_B
-    ("up", 10, "mos_nf1", {"gate": "left", "w": CLEAR_P}),    # VDD | S2': RESET1_B
+SLAVE_UPPER = [
+    ("un", 5, "mos_nf1", {"gate": "right", "w": RING}),       # S3 | VSS: S0
+    ("un", 8, "mos_stack", {"w": WRITER_N}),                  # VSS | CN1 | S2: M3, then CK1
+    ("un", 11, "mos_stack", {"w": RING}),                     # S2 | F2 | VSS: CK1_N, then S3
+    ("up", 4, "mos_nf1", {"gate": "left", "w": RING}),        # VDD | S3: S2
+    ("up", 8, "mos_stack", {"w": WRITER_P}),                  # VDD | CP1 | S2: M3, then CK1_N
+    ("up", 11, "mos_nf1", {"gate": "right", "w": CLEAR_P}),   # S2 | VDD: RESET1_B
+    ("up", 13, "mos_nf1", {"gate": "left", "w": RING}),       # VDD | S2: S1
 ]
 MASTER = [
-    ("n", 18, "mos_nf1", {"gate": "right", "reach": 2, "w": RING}),   # M1 | VSS | pad: M2
-    ("n", 24, "mos_nf1", {"gate": "left", "w": DATA_N}),      # VSS | DN0: D
-    ("n", 26, "mos_nf1", {"gate": "left", "w": ACCESS_N}),    # DN0 | M0: CK0_N
-    ("n", 28, "mos_stack", {"w": RING}),                      # M0 | G0 | VSS: CK0, then M1
-    ("p", 18, "mos_nf1", {"gate": "right", "w": RING}),       # M1 | VDD: M0
-    ("p", 24, "mos_nf1", {"gate": "left", "w": DATA_P}),      # VDD | DN0: D
-    ("p", 26, "mos_nf1", {"gate": "right", "w": ACCESS_P}),   # DN0 | M0: CK0
-    ("p", 28, "mos_stack", {"w": RING}),                      # M0 | H0 | VDD: CK0_N, then M3
-    ("up", 26, "mos_nf1", {"gate": "left", "w": CLEAR_P}),    # VDD | M0': RESET0_B, in the upper half's gap
+    ("n", 16, "mos_nf1", {"gate": "right", "reach": 2, "w": RING}),   # M1 | VSS | pad: M2
+    ("n", 22, "mos_nf1", {"gate": "left", "w": DATA_N}),      # VSS | DN0: D
+    ("n", 24, "mos_nf1", {"gate": "left", "w": ACCESS_N}),    # DN0 | M0: CK0_N
+    ("n", 26, "mos_stack", {"w": RING}),                      # M0 | G0 | VSS: CK0, then M1
+    ("p", 16, "mos_nf1", {"gate": "right", "w": RING}),       # M1 | VDD: M0
+    ("p", 22, "mos_nf1", {"gate": "left", "w": DATA_P}),      # VDD | DN0: D
+    ("p", 24, "mos_nf1", {"gate": "right", "w": ACCESS_P}),   # DN0 | M0: CK0
+    ("p", 26, "mos_stack", {"w": RING}),                      # M0 | H0 | VDD: CK0_N, then M3
+    ("up", 24, "mos_nf1", {"gate": "left", "w": CLEAR_P}),    # VDD | M0': RESET0_B, in the upper half's gap
 ]
 
-# Lower-half wiring of each region, as (kind, arguments...):
+# Wiring, as (kind, arguments...):
 #   strap col wn wp        Metal1 from the NMOS contacts to the PMOS contacts of one node
+#   strap_up col wn wp     the same in the upper half
 #   source row col w       Metal1 from a source's contacts to its rail
 #   cap row col w          Metal1 over a finger's contacts grown to M1.d, where no strap runs
 #   pad col track [grow]   gate contact grown to M1.d, with a Via1
@@ -69,70 +76,96 @@ MASTER = [
 #   via1 / via2 col track
 #   m2 col track track
 #   m1 track col col       Metal1 along a track
+#   m1v col track track    Metal1 along a column
 #   m3 track col col
 SLAVE_WIRES = [
     ("source", "n", 4, RING), ("source", "n", 9, WRITER_N), ("source", "n", 14, RING),
-    ("source", "p", 3, WRITER_P), ("source", "p", 7, RING),
+    ("source", "p", 2, CLEAR_P), ("source", "p", 3, RING), ("source", "p", 7, WRITER_P),
     ("source", "p", 12, RING),
     ("strap", 13, RING, RING),
-    ("cap", "n", 6, RING), ("cap", "n", 7, WRITER_N), ("cap", "p", 5, WRITER_P),
+    ("cap", "n", 6, RING), ("cap", "n", 7, WRITER_N), ("cap", "p", 1, CLEAR_P), ("cap", "p", 5, WRITER_P),
     # S1 on Metal1 along the gap, from the S0 pull-down's gate to the S1 drains
     ("m1", 5, 4, 13), ("m1v", 4, 4, 5),
-    # S0: the NMOS and PMOS drains joined on Metal2, which rises to S3's gate above
-    ("via1", 6, 2), ("via1", 6, 7), ("via2", 6, 7), ("m2", 6, 2, 14),
-    ("escape", 6, 5, 4), ("via2", 5, 4), ("m2", 5, 4, 4),
+    # S0: the NMOS drains rise on Metal2 to Metal3 and on to MS3N's gate above; the PMOS drains
+    # reach Metal3 at columns 1 and 4
+    ("via1", 6, 2), ("via2", 6, 7), ("m2", 6, 2, 14),
+    ("via1", 1, 7), ("via2", 1, 7), ("m2", 1, 7, 7), ("via1", 4, 7), ("via2", 4, 7), ("m2", 4, 7, 7),
+    # CK0_N: both gates on one Metal2 column
+    ("escape", 6, 5, 4), ("via2", 5, 4), ("pad", 5, 6), ("m2", 5, 4, 6),
+    # CK0
     ("escape", 7, 8, 4), ("via2", 8, 5), ("m2", 8, 4, 5),
+    # M1
     ("pad", 9, 4), ("via2", 9, 3), ("m2", 9, 3, 4),
-    ("pad", 3, 6), ("via2", 3, 3), ("m2", 3, 3, 6),
-    ("escape", 5, 4, 6), ("via2", 4, 4), ("m2", 4, 4, 6),
-    ("pad", 7, 6), ("m2", 7, 6, 11),
-    ("pad", 12, 6), ("via2", 12, 7), ("m2", 12, 6, 7),
-    ("via1", 13, 7), ("m2", 13, 7, 12),
-    ("pad", 14, 4), ("m2", 14, 4, 16),
-]
-SLAVE_CLEAR_WIRES = [
-    ("source", "p", 2, CLEAR_P), ("cap", "p", 1, CLEAR_P),
+    ("pad", 7, 6), ("via2", 7, 3), ("m2", 7, 3, 6),
+    # RESET0_B
     ("pad", 2, 6), ("via2", 2, 6), ("m2", 2, 6, 6),
-    ("via1", 1, 7), ("via2", 1, 7), ("m2", 1, 7, 7),
-    ("source", "up", 10, CLEAR_P), ("cap", "up", 11, CLEAR_P),
-    ("pad", 10, 12), ("via2", 10, 12), ("m2", 10, 12, 12),
-    ("via1", 11, 11), ("via2", 11, 11), ("m2", 11, 11, 11),
-    # S0 and S2 on Metal3
-    ("m3", 7, 1, 12), ("m3", 11, 5, 14),
+    # S3 from the upper half's Metal1 track 13
+    ("pad", 3, 6), ("via1", 3, 13), ("m2", 3, 6, 13),
+    # S0 to MS1P's gate
+    ("pad", 12, 6), ("via2", 12, 7), ("m2", 12, 6, 7),
+    # S1 up to MS2P's gate; S2 down from MS2P's drain to MS1N's gate
+    ("via1", 13, 7), ("m2", 13, 7, 12),
+    ("pad", 14, 4), ("m2", 14, 4, 11),
+    ("m3", 7, 1, 12),
+]
+SLAVE_UPPER_WIRES = [
+    ("source", "un", 6, RING), ("source", "un", 8, WRITER_N), ("source", "un", 13, RING),
+    ("source", "up", 4, RING), ("source", "up", 8, WRITER_P), ("source", "up", 12, CLEAR_P),
+    ("source", "up", 13, RING),
+    ("strap_up", 5, RING, RING),
+    ("cap", "un", 10, WRITER_N), ("cap", "un", 11, RING), ("cap", "up", 10, WRITER_P),
+    ("cap", "up", 11, CLEAR_P),
+    # S3 on Metal1 along the gap, from its drains to MS2F's gate and down to MS0P's gate
+    ("m1", 13, 3, 13), ("m1v", 13, 13, 14),
+    # S2: both rows' drains on one Metal2 column, and the Metal3 track
+    ("via1", 10, 11), ("via2", 10, 11), ("via1", 10, 16), ("m2", 10, 11, 16),
+    ("via1", 14, 11), ("via2", 14, 11),
+    ("pad", 4, 12), ("via2", 4, 11), ("m2", 4, 11, 12),
+    ("m3", 11, 2, 14),
+    # M3, both gates on one Metal2 column
+    ("pad", 8, 12), ("pad", 8, 14), ("via2", 8, 15), ("m2", 8, 12, 15),
+    # CK1_N
+    ("escape", 10, 11, 12), ("pad", 11, 14), ("via2", 11, 14), ("m2", 11, 12, 14),
+    # CK1
+    ("escape", 10, 9, 14), ("via2", 9, 13), ("m2", 9, 13, 14),
+    # RESET1_B
+    ("pad", 12, 12), ("via2", 12, 12), ("m2", 12, 12, 12),
+    # S1 and S0 from below
+    ("pad", 13, 12), ("pad", 6, 14),
 ]
 MASTER_WIRES = [
-    ("source", "n", 19, RING), ("source", "n", 24, DATA_N), ("source", "n", 30, RING),
-    ("source", "p", 19, RING), ("source", "p", 24, DATA_P), ("source", "p", 30, RING),
-    ("source", "up", 26, CLEAR_P),
-    ("strap", 18, RING, RING), ("strap", 25, DATA_N, DATA_P),
-    ("cap", "p", 26, ACCESS_P), ("cap", "p", 27, ACCESS_P), ("cap", "n", 28, RING), ("cap", "p", 28, RING),
-    ("pad", 19, 6), ("via2", 19, 7), ("m2", 19, 6, 7),
-    ("via1", 18, 3), ("via2", 18, 3), ("m2", 18, 3, 12),
-    ("pad", 20, 4), ("m2", 20, 4, 11),
-    ("pad", 26, 4, 1), ("via2", 26, 4), ("m2", 26, 4, 4),
-    ("pad", 27, 6), ("via2", 27, 5), ("m2", 27, 4, 6), ("escape", 28, 27, 4),
+    ("source", "n", 17, RING), ("source", "n", 22, DATA_N), ("source", "n", 28, RING),
+    ("source", "p", 17, RING), ("source", "p", 22, DATA_P), ("source", "p", 28, RING),
+    ("source", "up", 24, CLEAR_P),
+    ("strap", 16, RING, RING), ("strap", 23, DATA_N, DATA_P),
+    ("cap", "p", 24, ACCESS_P), ("cap", "p", 25, ACCESS_P), ("cap", "n", 26, RING), ("cap", "p", 26, RING),
+    ("pad", 17, 6), ("via2", 17, 7), ("m2", 17, 6, 7),
+    ("via1", 16, 3), ("via2", 16, 3), ("m2", 16, 3, 12),
+    ("pad", 18, 4), ("m2", 18, 4, 11),
+    ("pad", 24, 4, 1), ("via2", 24, 4), ("m2", 24, 4, 4),
+    ("pad", 25, 6), ("via2", 25, 5), ("m2", 25, 4, 6), ("escape", 26, 25, 4),
     # M0: its drains joined on Metal2 under the cut-off gates' contacts, rising to M3's gate
-    ("via1", 28, 2), ("via1", 28, 7), ("via2", 28, 7), ("m2", 28, 2, 14),
-    ("escape", 28, 29, 6), ("via2", 29, 4), ("m2", 29, 4, 6),
-    ("pad", 30, 4), ("via2", 30, 3), ("m2", 30, 3, 4),
-    ("pad", 30, 6), ("m2", 30, 6, 15),
+    ("via1", 26, 2), ("via1", 26, 7), ("via2", 26, 7), ("m2", 26, 2, 14),
+    ("escape", 26, 27, 6), ("via2", 27, 4), ("m2", 27, 4, 6),
+    ("pad", 28, 4), ("via2", 28, 3), ("m2", 28, 3, 4),
+    ("pad", 28, 6), ("m2", 28, 6, 15),
     # M0's clear sits in the upper half, on RESET0_B from below, its drain led to M0's Metal2
-    ("pad", 26, 12), ("via2", 26, 6), ("m2", 26, 6, 12),
-    ("escape", 27, 28, 11),
-    ("m3", 7, 19, 28),
+    ("pad", 24, 12), ("via2", 24, 6), ("m2", 24, 6, 12),
+    ("escape", 25, 26, 11),
+    ("m3", 7, 17, 26),
 ]
 
-# Long runs of each copy, drawn once: M1 to the slave's clocked inverter on copy 0, M3 on copy 1
-RUNS = [("m3", 3, 3, 30), ("m3", 15, 11, 30)]
+# Long runs of each copy, drawn once: M1 to the slave's writers on copy 0, M3 on copy 1
+RUNS = [("m3", 3, 7, 28), ("m3", 15, 8, 28)]
 
 # Data input: the four data-inverter gates on one Metal2 column, a pin from the bottom edge
 D_COLUMN = MASTER_AXIS
 D_PADS = (4, 6, 12, 14)
 
 # Output inverter in the upper half, its gates on S2, Q on Metal2 to the top edge
-OUTPUT = [("un", 4, "mos_nf1", {"gate": "right", "w": OUT_N}),
-          ("up", 4, "mos_nf1", {"gate": "right", "w": OUT_P})]
-Q_COLUMN, OUT_GATE = 4, 5
+OUTPUT = [("un", 1, "mos_nf1", {"gate": "right", "w": OUT_N}),
+          ("up", 1, "mos_nf1", {"gate": "right", "w": OUT_P})]
+Q_COLUMN, OUT_GATE = 1, 2
 
 SUPPLY_COLUMNS = (0, 15, COLUMNS - 1)
 
@@ -165,9 +198,7 @@ def mirror_wire(wire, axis):
         return (kind, col(args[0]), col(args[1]), track(args[2]))
     if kind == "m2":
         return (kind, col(args[0]), track(args[1]), track(args[2]))
-    if kind == "m1v":
-        return (kind, col(args[0]), track(args[1]), track(args[2]))
-    if kind in ("m1", "m3"):
+    if kind == "m3":
         return (kind, track(args[0]), col(args[1]), col(args[2]))
     raise ValueError(f"no mirror for wire {wire}")
 
@@ -179,15 +210,11 @@ class Flop:
         self.t = self.s.tech
 
     def devices(self):
-        lower = SLAVE + MASTER
-        upper = [mirror_device(d, SLAVE_AXIS) for d in SLAVE] + [mirror_device(d, MASTER_AXIS) for d in MASTER]
-        return lower + upper + SLAVE_CLEARS + OUTPUT
+        return SLAVE + SLAVE_UPPER + MASTER + [mirror_device(d, MASTER_AXIS) for d in MASTER] + OUTPUT
 
     def wires(self):
-        lower = SLAVE_WIRES + MASTER_WIRES
-        upper = ([mirror_wire(w, SLAVE_AXIS) for w in SLAVE_WIRES]
-                 + [mirror_wire(w, MASTER_AXIS) for w in MASTER_WIRES])
-        return lower + upper + SLAVE_CLEAR_WIRES + RUNS
+        return (SLAVE_WIRES + SLAVE_UPPER_WIRES + MASTER_WIRES
+                + [mirror_wire(w, MASTER_AXIS) for w in MASTER_WIRES] + RUNS)
 
     # ---- rows
     def rows(self):

@@ -124,7 +124,7 @@ or a space between two cores breaks the diffusion.
 |---|---|---|
 | `dhs_endtap` | 2 X (1.02) | 7.7112 um² |
 | `dhs_latch_dice` | 15 X (7.65) | 57.834 um² |
-| `dhs_dffr_dice` | 32 X (16.32) | 123.38 um² |
+| `dhs_dffr_dice` | 30 X (15.30) | 115.67 um² |
 
 ## The DICE latch
 
@@ -175,19 +175,26 @@ The widths are finger widths in um, each device one finger of length 0.13.
 
 ### Floorplan
 
-Copy 0 is drawn in the lower half and copy 1 in the upper half. The slave occupies columns 1 to 17
-and the master columns 18 to 30. Within each latch the upper half is the lower half mirrored about
-an axis column (10 for the slave, 24 for the master) with the copies swapped, so every like-valued
-pair lies on opposite sides of an axis. The mirror also puts a node's drain and the gate in the
-other half that it drives on the same Metal2 column, so the four ring nodes cross the middle
-without a horizontal wire. The master's clear for M0 sits in the upper half and the one for M2 in
-the lower half, in the gaps beside the data inverters, where each is far from its like-valued
-node. The slave's two clears are placed outside the mirror, in free columns of each half, to keep
-the cell narrow.
+Copy 0 is drawn in the lower half and copy 1 in the upper half. The slave occupies columns 1 to 15
+and the master columns 16 to 28, so the cell is 30 X wide.
+
+In the master the upper half is the lower half mirrored about the D column (22) with the copies
+swapped, so every like-valued pair lies on opposite sides of that column. The mirror also puts a
+node's drain and the gate in the other half that it drives on the same Metal2 column, so the four
+ring nodes cross the middle without a horizontal wire. The master's clear for M0 sits in the upper
+half and the one for M2 in the lower half, in the gaps beside the data inverters, where each is
+far from its like-valued node.
+
+The slave's halves are drawn apart, not mirrored. In the PMOS rows, which face each other across
+the ntap band, S0's drains lie in columns 1 to 5 and S2's in columns 10 to 14, and S3's drain lies
+in column 5 and S1's in column 13. Each clear sits beside its node's ring PMOS and writer, in its
+own copy's half. The four links between the halves are Metal2 columns: S0 rises on column 6 to
+MS3N's gate, S3 falls on column 3 to MS0P's gate, S1 rises on column 13 to MS2P's gate, and S2
+falls on column 14 to MS1N's gate.
 
 Each copy's clock and reset pins run as Metal3 across the cell, on the tracks that the bank uses
-for them (below). D is a Metal2 pin on column 24 from the bottom edge, where all four data-inverter
-gates sit, and Q is a Metal2 pin on column 4 to the top edge. Inside the cell, M1 runs on Metal3
+for them (below). D is a Metal2 pin on column 22 from the bottom edge, where all four data-inverter
+gates sit, and Q is a Metal2 pin on column 1 to the top edge. Inside the cell, M1 runs on Metal3
 track 3 and M3 on track 15, from the master to the slave's clocked inverters. M0 and S0 share
 track 7 and M2 and S2 share track 11, each in its own latch's columns. S1 and S3 run on Metal1
 along the gap between the rows (tracks 5 and 13).
@@ -196,8 +203,8 @@ along the gap between the rows (tracks 5 and 13).
 |---|---|---|
 | CK0_N, CK0, RESET0_B | Metal3 | tracks 4, 5, 6 |
 | RESET1_B, CK1, CK1_N | Metal3 | tracks 12, 13, 14 |
-| D | Metal2 | column 24, from the bottom edge |
-| Q | Metal2 | column 4, to the top edge |
+| D | Metal2 | column 22, from the bottom edge |
+| Q | Metal2 | column 1, to the top edge |
 
 The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to edge.
 
@@ -206,12 +213,13 @@ The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to ed
 | M0 and M2 | 2.68 |
 | M1 and M3 | 5.82 |
 | S0 and S2 | 2.373 |
-| S1 and S3 | 2.847 |
+| S1 and S3 | 3.76 |
 | neighbouring master nodes (M0 and M3, M1 and M2) | 1.085 |
-| neighbouring slave nodes (S0 and S3, S1 and S2) | 0.962 |
+| neighbouring slave nodes (S0 and S3, S1 and S2) | 0.96 |
+| master and slave nodes (M1 and S1, M1 and S2, M2 and S2) | 1.02, 1.087, 1.595 |
 | data-inverter outputs DN0 and DN1 | 1.154 |
 
-The distances were read from `build/gds/dhs_dffr_dice.gds` at 32 X with the same KLayout net
+The distances were read from `build/gds/dhs_dffr_dice.gds` at 30 X with the same KLayout net
 extraction as the latch's, on 2026-12-19. At ss the slave of the extracted flop takes a 1 from a
 clock pulse of both copies that lasts 500 ps, and not from one of 300 ps (`reports/dffr-transfer.md`).
 
