@@ -71,6 +71,8 @@ names the item of the architecture, section 14, that builds its test, and that p
        its X1 and X3 drains 2.615 um, read from the layout by KLayout's net extraction
        (slice template, section The DICE latch). Its neighbouring nodes are 1.02 um apart, an
        open row in ``signoff/pending`` until the double-strike runs of item 5 rule on them.
+       ``dhs_dffr_dice`` keeps its like-valued drains 2.373 um or more apart, read the same way
+       (section The DICE flip-flop), and is over its budget (F3).
        ``dhs_endtap`` meets its budget of 2 X (7.7112 um²). The spacing bench rows
        (``*_pair_spacing``, min 2.0 um) and ``*_unlisted_pairs`` (max 0) wait for item 5.
    * - D6
@@ -93,7 +95,7 @@ names the item of the architecture, section 14, that builds its test, and that p
        ``.ic`` and runs about 2.5 ns, bisection takes 6 steps, and constraint tables shrink to
        2 × 2 if the time is still over.
      - The report "CI time, measured on 2 cores" holds the stage table, last measured with the
-       flip-flop (122 s in all, at commit 9ce6494). The characterisation stage waits for item 4.
+       flip-flop at 30 X (122 s in all, at commit 91ffc00). The characterisation stage waits for item 4.
    * - D8
      - The strike study as written needed 2,760 transients a landing. The scan flop's deck alone
        took 69 min in one thread.

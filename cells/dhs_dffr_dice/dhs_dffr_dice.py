@@ -74,6 +74,7 @@ MASTER = [
 #   pad col track [grow]   gate contact grown to M1.d, with a Via1
 #   escape pad via track   a gate contact over a drain column, led on Metal1 to a Via1 beside it
 #   via1 / via2 col track
+#   stack col track        Via1 and Via2 at one point, on Metal2 grown to M2.d (Slice.stack)
 #   m2 col track track
 #   m1 track col col       Metal1 along a track
 #   m1v col track track    Metal1 along a column
@@ -89,7 +90,7 @@ SLAVE_WIRES = [
     # S0: the NMOS drains rise on Metal2 to Metal3 and on to MS3N's gate above; the PMOS drains
     # reach Metal3 at columns 1 and 4
     ("via1", 6, 2), ("via2", 6, 7), ("m2", 6, 2, 14),
-    ("via1", 1, 7), ("via2", 1, 7), ("m2", 1, 7, 7), ("via1", 4, 7), ("via2", 4, 7), ("m2", 4, 7, 7),
+    ("stack", 1, 7), ("stack", 4, 7),
     # CK0_N: both gates on one Metal2 column
     ("escape", 6, 5, 4), ("via2", 5, 4), ("pad", 5, 6), ("m2", 5, 4, 6),
     # CK0
@@ -268,6 +269,9 @@ class Flop:
             x0, x1 = sorted((s.column_x(pad), s.column_x(via)))
             self.b.rect("Metal1.drawing", x0 - 145, y - 105, x1 + 145, y + 105)
             s.via1(via, track)
+        elif kind == "stack":
+            col, track = args
+            s.stack(col, (track,))
         elif kind == "via1":
             s.via1(*args)
         elif kind == "via2":

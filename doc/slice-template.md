@@ -3,8 +3,8 @@
 The numbers of every slice, fixed against the kit's KLayout DRC deck (main and extra rules) for
 what `dhs_endtap` draws; rule values are the deck's own (its JSON value file), read by name in
 `dhs/tech.py`. Source: `dhs/slice.py` (`SliceTemplate`), `dhs/primitives.py`, `tech/sg13g2.yaml`.
-`dhs_endtap` and `dhs_latch_dice` are drawn to it and pass the drc, lvs, pex and lef checks of
-`signoff run signoff/dhs.toml` (run of 2026-12-19 by `make test`).
+`dhs_endtap`, `dhs_latch_dice` and `dhs_dffr_dice` are drawn to it and pass the drc, lvs, pex and
+lef checks of `signoff run signoff/dhs.toml` (run of 2026-12-19 by `.ci/run`).
 
 All figures in um. Y is measured from the slice's bottom edge.
 
@@ -113,10 +113,12 @@ or a space between two cores breaks the diffusion.
 ## Node separation and the column budget (D5)
 
 - Every drain diffusion of one net of a sensitive pair lies at least 2.0 from every drain
-  diffusion of the other, edge to edge (locked rows `*_pair_spacing`, min 2.0 um). Mirrored PMOS
-  rows face each other across the ntap band only 0.72 – 0.9 apart, so "different halves" is not
-  enough: each DICE latch uses four x bands, node i's NMOS and PMOS in band i, at least 2.0 between
-  bands, with inverters, access devices and dummies in the gaps.
+  diffusion of the other, edge to edge (locked rows `*_pair_spacing`, min 2.0 um). The PMOS rows
+  of the two halves face each other across the ntap band only 0.96 apart (each row's Activ starts
+  0.48 from the rail line), so "different halves" is not enough. `dhs_latch_dice` uses four x
+  bands, node i's NMOS and PMOS in band i, at least 2.0 between bands, with inverters and access
+  devices in the gaps. `dhs_dffr_dice` keeps like-valued PMOS drains at least five columns apart across the
+  band (below).
 - Column budget at 7.56 height: `dhs_dffr_dice` ≤ 27 X (104.1 um²), `dhs_latch_dice` ≤ 19 X,
   `dhs_clkdrv_sp` ≤ 18 X, `dhs_endtap` ≤ 2 X. `dhs_bank8` is then 257 X = 990.9 um².
 
