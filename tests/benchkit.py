@@ -27,6 +27,14 @@ def schematic(cdl, path):
     return path
 
 
+def with_ports(netlist, ports, new_ports, path):
+    """netlist's text at path, its .subckt line naming new_ports in place of ports."""
+    text = netlist.read_text()
+    assert ports in text
+    path.write_text(text.replace(ports, new_ports))
+    return path
+
+
 def devices(text):
     """Device name -> (nodes and model, length) of every X line."""
     found = {}
@@ -36,6 +44,18 @@ def devices(text):
             length = next(w for w in words if w.lower().startswith("l="))
             found[words[0].upper()] = (tuple(w.upper() for w in words[1:6]), length)
     return found
+
+
+# Variables of signoff's that a bench must refuse when missing or garbled, and the word its error names
+MISSING_INPUTS = [
+    ({"SIGNOFF_NETLIST": "no_such.spice"}, "no_such.spice"),
+    ({"SIGNOFF_HEADER": "no_such.spice"}, "no_such.spice"),
+    ({"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST"),
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR"),
+    ({"SIGNOFF_CORNER": None}, "SIGNOFF_CORNER"),
+    ({"SIGNOFF_VDD": "nan"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_VDD": "1.2V"}, "SIGNOFF_VDD"),
+]
 
 
 def signoff_env(tmp_path, netlist, corner="tt"):
@@ -48,8 +68,9 @@ def signoff_env(tmp_path, netlist, corner="tt"):
             "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
 
 
-def run_bench(bench, tmp_path, netlist, corner="tt", **changes):
-    """Run the bench file as signoff runs a command bench; a change of None drops that variable."""
+def run_bench(bench, tmp_path, netlist, corner="tt", args=(), **changes):
+    """Run the bench file as signoff runs a command bench, with args after it on its command line;
+    a change of None drops that variable."""
     env = dict(os.environ, **signoff_env(tmp_path, netlist, corner))
     for name, value in changes.items():
         if value is None:
@@ -57,7 +78,7 @@ def run_bench(bench, tmp_path, netlist, corner="tt", **changes):
         else:
             env[name] = value
     print(f"{Path(bench).stem} on {Path(netlist).name} at {corner}", file=sys.stderr)
-    return subprocess.run([sys.executable, str(bench)], cwd=ROOT, env=env, capture_output=True,
+    return subprocess.run([sys.executable, str(bench), *args], cwd=ROOT, env=env, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
 
 

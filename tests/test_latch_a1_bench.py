@@ -73,15 +73,7 @@ def test_broken_netlist_fails(tmp_path):
 
 # ---- Missing and garbled inputs
 
-@pytest.mark.parametrize("change, message", [
-    ({"SIGNOFF_NETLIST": "no_such.spice"}, "no_such.spice"),
-    ({"SIGNOFF_HEADER": "no_such.spice"}, "no_such.spice"),
-    ({"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST"),
-    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR"),
-    ({"SIGNOFF_CORNER": None}, "SIGNOFF_CORNER"),
-    ({"SIGNOFF_VDD": "nan"}, "SIGNOFF_VDD"),
-    ({"SIGNOFF_VDD": "1.2V"}, "SIGNOFF_VDD"),
-])
+@pytest.mark.parametrize("change, message", benchkit.MISSING_INPUTS)
 def test_missing_or_garbled_input_fails(tmp_path, change, message):
     done = run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), **change)
     assert done.returncode == 1
@@ -94,9 +86,8 @@ def test_missing_or_garbled_input_fails(tmp_path, change, message):
     "D G0 G0_N G1 G1_N Q0 Q1 VDD",
 ])
 def test_wrong_ports_fail(tmp_path, ports):
-    text = schematic(tmp_path / "dhs_latch_dice.spice").read_text()
-    netlist = tmp_path / "ports.spice"
-    netlist.write_text(text.replace("D G0 G0_N G1 G1_N Q0 Q1 VDD VSS", ports))
+    netlist = benchkit.with_ports(schematic(tmp_path / "dhs_latch_dice.spice"), "D G0 G0_N G1 G1_N Q0 Q1 VDD VSS",
+                                  ports, tmp_path / "ports.spice")
     with pytest.raises(spice.SpiceError, match="ports"):
         bench.check_ports(netlist)
 
