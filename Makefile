@@ -6,7 +6,9 @@ LEF    := $(CELLS:%=build/lef/%.lef)
 FRAMEWORK := $(wildcard dhs/*.py) tech/sg13g2.yaml
 STAGE  := bash .ci/stage
 
-.PHONY: all deps gds lef publish test unit signoff clean
+STRUCK := dhs_latch_dice dhs_dffr_dice sg13g2_dfrbp_1
+
+.PHONY: all deps gds lef publish hardening test unit signoff clean
 all: deps gds lef
 
 deps: build/.deps
@@ -27,6 +29,11 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl dhs/lef.py
 # Refresh the committed views from the build; signoff's `rebuilt` check compares them.
 publish: lef
 	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
+
+# Hardening study: strike runs on the extracted cells, the pair lists and reports/hardening.md
+hardening: gds
+	signoff extract signoff/dhs.toml $(STRUCK)
+	$(PYTHON) benches/hardening.py
 
 unit: deps
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q tests

@@ -50,6 +50,14 @@ model libraries, `.temp` and `.param vdd`.
 | `benches/endtap.py` | `dhs_endtap` | `supply_leak_nA` | DC current from VDD through the cell to VSS, in nA, with VDD at the corner's supply and VSS at 0 |
 | `benches/latch_a1.py` | `dhs_latch_dice` | `single_copy_changes`, `both_copy_writes` | the latch holding against D while one G copy alone opens for 1 ns (each copy, both stored values), and while both copies open together |
 | `benches/dffr_a1.py` | `dhs_dffr_dice` | `single_copy_changes`, `both_copy_writes`, `both_reset_clears` | the idle flop with D ≠ Q while one clock copy alone pulses for 150 ps and 1 ns, or one reset copy alone is low for 1 ns (each copy, both stored values), and while both copies write or clear together |
+| `benches/strike.py CELL` | `dhs_latch_dice`, `dhs_dffr_dice`, the kit's `sg13g2_dfrbp_1` | `single_upsets`, `qcrit_single_min_fC` (the kit's: `qcrit_min_fC`), `pair_upsets`, `sensitive_pairs`, `unlisted_pairs`, `other_upsets`, and for the flop `qcrit_pair_min_fC` and `edge_strike_upsets` | single-event strikes (double exponential, rise 2 ps, fall 50 ps) at 1000 fC on every storage node, every pair of them, the other nodes that touch a ring, and, in the flop, every storage node 0.1 ns before its latch closes; a critical charge by 7-step log bisection where a single node (or a flop's pair) flips |
+
+`make hardening` extracts the struck cells with `signoff extract`, runs the strike bench on them at tt
+and ss through `benches/hardening.py`, and writes the pair lists `cells/<cell>/<cell>.pairs` and
+`reports/hardening.md`. Each pair list holds every pair within each DICE latch and every pair across
+latches that flips. The strike bench counts a pair that flips and is missing from the list in
+`unlisted_pairs`, so run `make hardening` again after a change to a latch or a flop and commit what
+it writes.
 
 `benches/dffr_transfer.py` is a study, not a sign-off bench. It scales the flop's clocked inverters
 and shortens the clock pulse until the slave no longer takes the master's value, on the schematic
