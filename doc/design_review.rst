@@ -6,9 +6,10 @@ The shared design review of the architecture holds three sets of findings. The f
 mode changes, and in the budgets. The second found three upset cases that the plan let through
 (R1 to R3). The review of the change (findings A1 to A5) worked cases through the changed plan and
 backed A1 and A2 with short ngspice runs of an ideal-driven DICE on the kit's models. Those runs
-support the plan and are not sign-off. Every fix is now part of the architecture, which names each
-finding where it applies. Findings F1 to F5 came up while the flip-flop was built, from its
-ngspice runs and from ``signoff``'s checks of its layout.
+support the plan and are not sign-off. The review of the bank's budgets (findings B1 to B5 and
+C1 to C5) came from probes of the landed latch and flop. Every fix is now part of the architecture,
+which names each finding where it applies. Findings F1 to F5 came up while the flip-flop was built,
+from its ngspice runs and from ``signoff``'s checks of its layout.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -69,12 +70,16 @@ names the item of the architecture, section 14, that builds its test, and that p
        list is committed beside its CDL.
      - ``dhs_latch_dice`` is drawn in four x bands. Its X0 and X2 drains are 2.55 um apart and
        its X1 and X3 drains 2.615 um, read from the layout by KLayout's net extraction
-       (slice template, section The DICE latch). Its neighbouring nodes are 1.02 um apart, an
-       open row in ``signoff/pending`` until the double-strike runs of item 5 rule on them.
+       (slice template, section The DICE latch). Its neighbouring nodes are 1.02 um apart, and
+       the double strikes of the hardening study find four of the neighbouring pairs sensitive
+       (see B1), so the latch's redraw (item 3c) must part them.
        ``dhs_dffr_dice`` keeps its like-valued drains 2.373 um or more apart, read the same way
        (section The DICE flip-flop), and is over its budget (F3).
-       ``dhs_endtap`` meets its budget of 2 X (7.7112 um²). The spacing bench rows
-       (``*_pair_spacing``, min 2.0 um) and ``*_unlisted_pairs`` (max 0) wait for item 5.
+       ``dhs_endtap`` meets its budget of 2 X (7.7112 um²). The pair lists
+       ``dhs_latch_dice.pairs`` and ``dhs_dffr_dice.pairs`` are committed beside the CDL, written
+       by ``make hardening``, and the rows ``latch_unlisted_pairs`` and ``dffr_unlisted_pairs``
+       (max 0) of the strike bench pass at tt and ss. The spacing bench rows
+       (``*_pair_spacing``, min 2.0 um) wait for item 3c.
    * - D6
      - Fault 3 narrowed a local boundary off the 0.51 um grid. The builder refused it, so the
        fault run crashed instead of failing a check.
@@ -85,8 +90,12 @@ names the item of the architecture, section 14, that builds its test, and that p
        by the ``faults`` check of ``signoff``. Fault 3 is the ``[[fault]]`` ``local_boundary_gat`` in
        ``signoff/dhs.toml``. ``dhs_latch_dice`` uses the local boundary, and the faults check
        of ``signoff run signoff/dhs.toml`` (2026-12-19) saw its drc fail. The lvs half of fault 1
-       is the ``[[fault]]`` ``cut_cross_couple``, caught by lvs in the same run. The strike half
-       of fault 1 waits for item 5.
+       is the ``[[fault]]`` ``cut_cross_couple``, caught by lvs in the same run. Its strike half,
+       the ``[[fault]]`` ``cut_cross_couple_strike``, cannot be caught through ``signoff``: on a
+       layout that fails lvs the tool hands the bench a netlist without the schematic's net names,
+       so no storage node can be struck. It stands in ``signoff/pending`` as a ``tool:`` row, and
+       ``tests/test_strike_fault.py`` strikes the latch's schematic with the same gate cut instead
+       (2 single-node upsets at tt, least critical charge about 1 fC).
    * - D7
      - Characterisation alone took about 56 min on 2 cores, and a whole landing 105 to 115 min
        against a budget of 60.
@@ -102,8 +111,11 @@ names the item of the architecture, section 14, that builds its test, and that p
      - medium
      - Each node and pair gets one run at the 1000 fC ceiling. Bisection is kept for the kit's
        flop and the DFF-R pairs, and the PWL pulse's step cap is checked once against 1 ps.
-     - Waits for item 5 (the strike bench times in the CI table, and the 1 ps comparison in the
-       hardening report).
+     - ``benches/strike.py`` strikes every node and pair once at 1000 fC and bisects in 7 steps
+       on a log scale only where a single node (or a flop's pair) flips. The latch bench runs 28
+       transients a corner and the flop bench 248 and about 50 more for its pairs' bisection. The
+       hardening report compares the step cap with a 1 ps run, and the CI time report holds the
+       strike benches inside the ``signoff-dhs`` stage.
    * - D9
      - A characterised Liberty for ``dhs_bank8`` (about 370 devices) cost about 225 CPU-min, and
        ``signoff`` would have re-simulated every bit.
@@ -155,8 +167,10 @@ names the item of the architecture, section 14, that builds its test, and that p
      - One master node reaches one slave node, through a clocked inverter (S0 ← !M1 on copy 0,
        S2 ← !M3 on copy 1, see A2). The strike bench also strikes every master node 0.1 ns before
        each closing clock edge.
-     - Waits for item 5 (row ``dffr_edge_strike_upsets``, max 0, pending as
-       ``plan:spec:dffr_edge_strike_upsets``).
+     - The strike bench ``strike_dffr`` strikes each master node at 1000 fC 0.1 ns before CK
+       rises and each slave node 0.1 ns before CK falls, both data values. Row
+       ``dffr_edge_strike_upsets`` (max 0) passes at tt and ss with 0 of 16 runs upset
+       (``signoff run signoff/dhs.toml``, 2026-12-20, and the hardening report).
    * - A1
      - Each copy reached two neighbouring DICE nodes (X0 and X1, X2 and X3). Forcing such a pair
        writes the cell in one data direction, so one glitching clock, G or reset copy wrote or
@@ -207,8 +221,98 @@ names the item of the architecture, section 14, that builds its test, and that p
      - high
      - E gates the master's access on each copy, and no hold multiplexer feeds Q back. Every flop
        is also struck before each closing clock edge.
-     - Waits for item 5 (rows ``*_edge_strike_upsets``, max 0, of the hardening study). The
-       enable and scan flops come with items 8 to 10.
+     - For ``dhs_dffr_dice``, row ``dffr_edge_strike_upsets`` passes at tt and ss (see R3). The
+       enable and scan flops and their edge strikes come with items 8 to 10.
+   * - B1
+     - Two 100 fC strikes flipped each DICE latch through its like-valued pairs and through two of
+       its four neighbouring pairs in each stored value, while the neighbouring pairs were drawn
+       0.96 to 1.085 um apart.
+     - high
+     - All six pairs of each latch are held to 2.0 um, not only the like-valued ones, and each
+       cell's pair list is committed beside its CDL.
+     - The pair strikes of ``benches/strike.py`` at 1000 fC on the extracted cells find the same
+       at tt and ss. In ``dhs_latch_dice`` X0/X2 and X1/X3 flip in both values, X0/X1 and X2/X3
+       with 0 stored, X0/X3 and X1/X2 with 1 stored. In ``dhs_dffr_dice`` the six pairs of each
+       latch flip in the same pattern, with the least pair charge 6.4 fC at tt and 5.2 fC at ss,
+       and no pair across master and slave flips (hardening report, ``make hardening``, and
+       ``signoff run signoff/dhs.toml``, 2026-12-20). The spacing rows wait for items 3c and 3d,
+       and ``signoff/pending`` lists the neighbouring pairs that are still drawn closer than
+       2.0 um.
+   * - B2
+     - Eight flops with stand-in drivers built from kit inverters drew 803 to 840 fC on a rising
+       write edge against the kit row's 267.6 fC (ratio 3.0, locked 1.5). The phase nets alone
+       took 327 fC, because each phase pin is about 13.3 fF against the kit clock pin's 3.3 fF.
+     - high
+     - A charge budget per edge (architecture, section 7a), phase pins of at most 9 fF, a phase
+       never on the track beside its complement, and charge recycling in the clock driver.
+     - Waits for item 3b (the clock driver and its charge), item 3d (the charge study of the
+       bank's parts) and item 7 (the noise bench rows).
+   * - B3
+     - At 30 X the flop leaves the bank at no less than 277 X, against the 259 X that its locked
+       1000 um² allows.
+     - high
+     - A column budget for the bank as a whole. The clock driver is drawn first and its width sets
+       the flop's.
+     - ``signoff``'s area figure of each cell. The flop's overrun of its column budget stands in
+       ``signoff/pending`` (``plan:budget:dhs_dffr_dice``), and the bank's area goal waits for
+       item 6.
+   * - B4
+     - With every MOS template keeping its own contact columns, the 46-device flop counts to at
+       least 25 X with 0.97 um writers in one finger and 27 X with 1.0 um writers in two. A
+       randomised placement that met every separation rule reached only 28 X and 30 X, unrouted.
+     - medium
+     - Templates that share a contacted source/drain column (item 2b), then the latch, the driver
+       and the flop drawn on them.
+     - Waits for item 2b (the shared-column templates and a column count on them).
+   * - B5
+     - With both reset copies low, D = 1 and the clock low, the extracted flop drew 188 uA from VDD
+       at tt, because each clear PMOS holds its master node high against the open transmission
+       gate. Eight flops held in reset would burn 1.8 mW on the quiet supply.
+     - high
+     - The redrawn flop has no path from VDD to VSS in any reset state, and a bench row bounds the
+       reset-held current against the cell's own leakage.
+     - Waits for item 3d (the flop's redraw and its reset-current row).
+   * - C1
+     - A phase pin of 5 fF cannot be reached, because a Metal3 phase track has a neighbour on both
+       sides (about 5.9 fF across 27 X before any gate). With the pins at 9.3 fF, the worst rising
+       edge came to about 473 fC against 400.
+     - high
+     - Phase pins are budgeted at 9 fF, and the clock driver recycles charge between CK_k and
+       CK_k_N at every edge.
+     - Waits for item 3b (the clock driver's recycling study at tt, ss and ff with skew between
+       the copies), item 3d (``reports/charge.md``) and item 7 (the noise bench).
+   * - C2
+     - Cutting the slave's ring PMOS (F5) speeds only the write of a 1. For D = 0 the writer pulls
+       S0 and S2 up against no fight, so the least clock-high width at ss stayed at 306 ps against
+       the target of 172.5 ps.
+     - medium
+     - Both fixes: the cut-off for D = 1, and the writer's PMOS stack at 1.0 um for D = 0, with
+       their gates counted in the 9 fF phase pins.
+     - Waits for item 3d (the least clock-high width of the redrawn flop at ss, beside the kit's,
+       on extracted netlists).
+   * - C3
+     - The clock driver cannot fit 20 X, because kit cell widths put one copy at 12.5 um of row at
+       least. The bank came to 264 to 268 X against 259.
+     - medium
+     - The driver is drawn first and its width sets the flop's. The first split is 31 X for the
+       driver, 19 X for the latch, 25 X for the flop and 2 × 2 X for the endtaps (254 X).
+     - ``signoff``'s area figure of each cell, and the bank's column budget row in
+       ``signoff/pending`` while it is over. Waits for item 3b (the driver's width).
+   * - C4
+     - The falling edge had no budget. Read edge by edge, the locked rows hold it to 135 fC and
+       1.15 mA, and the plan's own shares gave 152 fC.
+     - medium
+     - The budget holds both readings (rising at most 400 fC and 1.95 mA, falling at most 135 fC
+       and 1.15 mA). The noise bench prints the locked figure and each edge's own ratio beside it.
+     - Waits for item 3d (the charge study) and item 7 (the noise bench).
+   * - C5
+     - The issue order drew the latch and the flop to widths and pin loads that the clock driver
+       and the recycling decision would change afterwards.
+     - low
+     - The order is the hardening study with its pair lists, the clock driver with recycling, the
+       spacing bench and the latch, the flop to what is left, then characterisation.
+     - The architecture, section 14. The hardening study (item 5) landed first, with the pair
+       lists that the redraws must keep apart.
    * - F1
      - Clocked inverters alone could not write the slave. Writing a 1 into S0 and S2 fights each
        node's ring NMOS (0.30 um) through a stack of two PMOS. On the schematic with the ring at
