@@ -255,7 +255,7 @@ def main() -> int:
     try:
         for cell in CELLS:
             netlist(cell)
-        workers = os.cpu_count() or 1
+        workers = len(os.sched_getaffinity(0))
         print(f"hardening: {len(jobs)} studies and {len(steps)} step runs on {workers} workers", file=sys.stderr)
         with ProcessPoolExecutor(max_workers=workers) as pool:
             found = {job: (results, brackets) for job, results, brackets in pool.map(study, jobs)}
