@@ -68,6 +68,11 @@ class Cell:
     pairs_struck: bool = True
     pairs_bisected: bool = False
     edges: bool = False
+    copy_pairs: tuple[tuple[str, str], ...] = ()   # copy nets listed with the storage pairs, never struck as one
+
+    @property
+    def listable(self) -> tuple[str, ...]:
+        return tuple(dict.fromkeys(self.nodes + tuple(node for pair in self.copy_pairs for node in pair)))
 
     @property
     def nodes(self) -> tuple[str, ...]:
@@ -114,7 +119,7 @@ def kit_levels(master: int, slave: int, data: int) -> dict[str, int]:
 
 LATCH = Cell("dhs_latch_dice", "strike_latch", ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS"),
              {"opaque": ("x0", "x1", "x2", "x3")}, ("x0", "x1", "x2", "x3", "q0", "q1"), ("q0", "q1"),
-             latch_inputs, latch_levels)
+             latch_inputs, latch_levels, copy_pairs=(("q0", "q1"),))
 DFFR = Cell("dhs_dffr_dice", "strike_dffr",
             ("D", "CK0", "CK0_N", "CK1", "CK1_N", "RESET0_B", "RESET1_B", "Q", "VDD", "VSS"),
             {"high": ("m0", "m1", "m2", "m3"), "low": ("s0", "s1", "s2", "s3")},
@@ -292,7 +297,7 @@ def least(charges, ceiling: float = CEILING) -> float:
 
 
 def read_pairs(path: Path, nodes: tuple[str, ...]) -> set[frozenset[str]]:
-    """A committed pair list: two storage nodes a line, '#' starts a comment."""
+    """A committed pair list: two nodes a line, '#' starts a comment."""
     if not path.is_file():
         raise SpiceError(f"no pair list {path}")
     found = set()
@@ -301,7 +306,7 @@ def read_pairs(path: Path, nodes: tuple[str, ...]) -> set[frozenset[str]]:
         if not words:
             continue
         if len(words) != 2 or words[0] == words[1] or not set(words) <= set(nodes):
-            raise SpiceError(f"{path}:{number}: expected two storage nodes of {', '.join(nodes)}: {line!r}")
+            raise SpiceError(f"{path}:{number}: expected two nodes of {', '.join(nodes)}: {line!r}")
         found.add(frozenset(words))
     return found
 
@@ -361,7 +366,7 @@ def measure(cell: Cell, runner=None) -> dict[str, float]:
     vdd = spice.bench_vdd()
     spice.check_ports(netlist, cell.name, cell.ports)
     check_nodes(netlist, cell)
-    listed = read_pairs(pairs_file(cell), cell.nodes) if cell.pairs_struck else set()
+    listed = read_pairs(pairs_file(cell), cell.listable) if cell.pairs_struck else set()
 
     results, brackets = strike(cell, corner, header, netlist, vdd, folder, runner)
     for case, (low, high) in sorted(brackets.items(), key=lambda item: item[1]):

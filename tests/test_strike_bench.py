@@ -148,12 +148,12 @@ def test_weak_ring_flips_at_low_charge(tmp_path):
     # stored 0), the others stop at 13.3 to 31.6 fC, so the figure is 12.3 fC.
     done = run_bench(tmp_path, WEAK_RING)
     found = numbers(done)
-    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.nodes)
+    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.listable)
     assert found["single_upsets"] == 8
     assert 10 < found["qcrit_single_min_fC"] < 15
     assert found["pair_upsets"] == 12
     assert found["sensitive_pairs"] == 6
-    assert found["unlisted_pairs"] == 6 - len(listed)
+    assert found["unlisted_pairs"] == len({frozenset(pair) for pair in LATCH.pairs()} - listed)
     assert found["other_upsets"] == 0
 
     # Seven bisection rounds, and the figure lies in the least bracket printed
@@ -170,9 +170,10 @@ def test_schematic_holds_every_single_strike(tmp_path):
     # do, every one of the 6 pairs in at least one stored value. Nothing is bisected.
     done = run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"))
     found = numbers(done)
-    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.nodes)
+    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.listable)
     assert found == {"single_upsets": 0, "qcrit_single_min_fC": 1000, "pair_upsets": 8, "sensitive_pairs": 6,
-                     "unlisted_pairs": 6 - len(listed), "other_upsets": 0}
+                     "unlisted_pairs": len({frozenset(pair) for pair in LATCH.pairs()} - listed),
+                     "other_upsets": 0}
     assert "bisect" not in done.stderr
 
 
@@ -361,7 +362,18 @@ def test_pair_list_reads_comments_and_blank_lines(tmp_path):
 
 @pytest.mark.parametrize("cell", [LATCH, DFFR])
 def test_committed_pair_lists_are_read(cell):
-    strike.read_pairs(strike.pairs_file(cell), cell.nodes)
+    listed = strike.read_pairs(strike.pairs_file(cell), cell.listable)
+    assert {frozenset(pair) for pair in cell.latch_pairs() + list(cell.copy_pairs)} <= listed
+
+
+def test_copy_nets_are_listed_never_counted(tmp_path):
+    path = tmp_path / "cell.pairs"
+    path.write_text("x0 x2\nq0 q1\n")
+    with pytest.raises(spice.SpiceError, match="expected two nodes"):
+        strike.read_pairs(path, LATCH.nodes)
+    listed = strike.read_pairs(path, LATCH.listable)
+    results = {Case("pair", ("x0", "x2"), 0, "opaque"): True, Case("pair", ("x1", "x3"), 0, "opaque"): True}
+    assert strike.unlisted(results, listed) == {frozenset(("x1", "x3"))}
 
 
 @pytest.mark.parametrize("text", [
