@@ -104,7 +104,8 @@ names the item of the architecture, section 14, that builds its test, and that p
        ``.ic`` and runs about 2.5 ns, bisection takes 6 steps, and constraint tables shrink to
        2 × 2 if the time is still over.
      - The report "CI time, measured on 2 cores" holds the stage table, last measured with the
-       flip-flop at 30 X (122 s in all, at commit 91ffc00). The characterisation stage waits for item 4.
+       strike benches (536 s in all, of which ``signoff run`` took 411 s, at commit e9e2aa5). The
+       characterisation stage waits for item 4.
    * - D8
      - The strike study as written needed 2,760 transients a landing. The scan flop's deck alone
        took 69 min in one thread.
@@ -203,8 +204,10 @@ names the item of the architecture, section 14, that builds its test, and that p
      - Copy nets are sensitive pairs, with every drain of one copy's net at least 2.0 um from the
        other copy's, and the pair lists hold them. The clock driver's copies sit side by side, and
        the block's two reset drivers are placed at least 2.0 um apart.
-     - Waits for item 5 (spacing bench rows over every pair list, copy-net pairs included) and
-       item 12 (the distance between the block's reset drivers).
+     - The latch's pair list holds its copy nets Q0/Q1 beside its storage pairs (``make
+       hardening``). Waits for item 3b (the clock driver's copy-net pairs), item 3c (the spacing
+       bench rows over every pair list, copy-net pairs included) and item 12 (the distance between
+       the block's reset drivers).
    * - A4
      - The bank strike bench as planned needed about 170 to 180 full-bank transients, which took
        34 to 105 min on 2 cores by itself.
