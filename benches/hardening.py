@@ -160,12 +160,13 @@ def case_table(cell: strike.Cell, found, kind: str, title: str) -> list[str]:
 
 
 def second_method(found) -> list[str]:
-    """The kit flop's least slave case by hand, beside its bisected bracket."""
+    """A first-order estimate of the kit flop's least slave case, beside its bisected bracket."""
     case = qcrit_estimate.CASE
     node = case.nodes[0]
     (_, levels), _ = strike.before_after(strike.KIT, case)
     lines = [f"The critical charge of the kit's `{node}` (slave, CK = 0, the flop holding {case.stored}, so "
-             f"`{node}` at {levels[node]}) is estimated by hand in `benches/qcrit_estimate.py`, from the node's "
+             f"`{node}` at {levels[node]}) is estimated from a first-order model in `benches/qcrit_estimate.py`, "
+             "from the node's "
              "capacitance (the extracted wiring plus the device part from a 100 MHz AC current, averaged from its "
              "level to the trip point), the restoring current at VDD/2 (an operating point) and the trip point of "
              "the inverter that reads it (a DC sweep). The model is:", "", "```", qcrit_estimate.FORMULA, "```", "",

@@ -1,4 +1,4 @@
-"""Critical charge by hand"""
+"""First-order critical charge estimate"""
 from __future__ import annotations
 
 import math

@@ -1,5 +1,7 @@
-"""Hand estimate of the slave's critical charge"""
+"""First-order estimate of the slave's critical charge"""
+import functools
 import math
+import subprocess
 import sys
 
 import pytest
@@ -8,7 +10,16 @@ import benchkit
 from dhs import spice
 
 study = benchkit.load(benchkit.ROOT / "benches/qcrit_estimate.py", "qcrit_estimate")
-FIXTURE = benchkit.ROOT / "tests/fixtures/sg13g2_dfrbp_1.spice"
+
+
+@functools.cache
+def kit_netlist():
+    """The kit's sg13g2_dfrbp_1 as signoff extracts it, into build/extracted."""
+    print("qcrit_estimate test: signoff extract sg13g2_dfrbp_1", file=sys.stderr)
+    done = subprocess.run(["signoff", "extract", "signoff/dhs.toml", "sg13g2_dfrbp_1"], cwd=benchkit.ROOT,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return benchkit.ROOT / "build/extracted/sg13g2_dfrbp_1.spice"
 
 # C = 2 fF, swing to the trip point 0.6 V, I_r = 100 uA, tau = 50 ps
 C, SWING, RESTORING, TAU = 2e-15, 0.6, 100e-6, 50e-12
@@ -56,7 +67,7 @@ def test_mean_over_part_of_a_curve():
 def test_wiring_of_net2():
     # Cw17, 24, 34, 45, 59, 70, 72, 75, 76 and 77: 0.12081 + 0.1051 + 0.13401 + 0.24978 + 0.03012 + 0.00188
     # + 0.008 + 0.0046 + 0.00242 + 0.29858 = 0.9553 fF
-    assert study.wiring(FIXTURE.read_text(), "sg13g2_dfrbp_1", "net2") == pytest.approx(0.9553e-15, rel=1e-6)
+    assert study.wiring(kit_netlist().read_text(), "sg13g2_dfrbp_1", "net2") == pytest.approx(0.9553e-15, rel=1e-6)
 
 
 def test_reads_values_with_scale_letters():
@@ -68,7 +79,7 @@ def test_reads_values_with_scale_letters():
 
 
 def broken(tmp_path, old, new):
-    text = FIXTURE.read_text()
+    text = kit_netlist().read_text()
     assert old in text
     path = tmp_path / "broken.spice"
     path.write_text(text.replace(old, new))
@@ -88,7 +99,7 @@ def test_garbled_netlist_raises(tmp_path, old, new, message):
 
 def test_netlist_without_wiring_raises(tmp_path):
     path = tmp_path / "devices.spice"
-    path.write_text("".join(line + "\n" for line in FIXTURE.read_text().splitlines() if not line.startswith("Cw")))
+    path.write_text("".join(line + "\n" for line in kit_netlist().read_text().splitlines() if not line.startswith("Cw")))
     with pytest.raises(spice.SpiceError, match="no wiring capacitor"):
         study.measure("tt", tmp_path / "run", path)
 
@@ -132,8 +143,8 @@ def test_bad_output_raises(text, message):
 
 def test_estimate_within_a_factor_of_the_bisection_at_tt(tmp_path):
     print("qcrit_estimate test: inputs and bisection of net2 at tt", file=sys.stderr)
-    inputs = study.measure("tt", tmp_path, FIXTURE)
-    low, high = study.bisected("tt", tmp_path, FIXTURE)
+    inputs = study.measure("tt", tmp_path, kit_netlist())
+    low, high = study.bisected("tt", tmp_path, kit_netlist())
     charge = inputs.estimate
     print(f"qcrit_estimate test: C = {inputs.capacitance * 1e15:.3f} fF, trip {inputs.trip:.3f} V, "
           f"I_r = {inputs.restoring * 1e6:.1f} uA, estimate {charge * 1e15:.2f} fC, "
