@@ -248,9 +248,9 @@ def report(found, steps, estimate_lines: list[str]) -> str:
     lines += ["## Shared nets", "",
               "CLK and WE are the block's own nets, outside the cells. D reaches a latch only while it is open, so a "
               "strike on D is a wrong input, not an upset. In `dhs_dffr_dice` the data-inverter outputs DN0 and "
-              "DN1 carry D to the master's two copies. Each is struck alone above and holds, but a strike on both "
-              "while the master is open, just before it closes, stores a wrong D as a strike on D does, so they "
-              "are an exposure of D and are not in the pair list. The clock, enable and reset copies are struck in "
+              "DN1 carry D to the master's two copies. Each is struck alone above and holds. A strike on both at "
+              "once is not run, because they carry D: while the master is open it would act as a strike on D, "
+              "so the pair is counted as an exposure of D and is not in the pair list. The clock, enable and reset copies are struck in "
               "the bank bench (rows `strike_enable_latch` and `strike_shared_nets`), which waits for `dhs_bank8`.",
               ""]
     return "\n".join(lines)
