@@ -55,9 +55,7 @@ def main(corner: str, folder: Path, netlist: Path = CDL) -> int:
     vdd = spice.CORNERS[corner][0]
     folder = folder.resolve()
     text = netlist.read_text()
-    header = folder / "header.spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    header.write_text(f"* {corner}\n" + spice.corner_header(corner))
+    header = spice.header_file(corner, folder)
     runs = cases()
     print(f"| width factor | {' | '.join(f'{round(p * 1000)} ps' for p in PULSES)} |")
     print(f"|---|{'---|' * len(PULSES)}")

@@ -34,20 +34,13 @@ def netlist(cell: strike.Cell) -> Path:
     return path
 
 
-def header(corner: str, folder: Path) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(f"* {corner}\n" + spice.corner_header(corner))
-    return path
-
-
 def study(job: tuple[str, str]):
     """One cell at one corner: every strike and bisection of the bench."""
     name, corner = job
     cell = strike.CELLS[name]
     folder = BUILD / name / corner
     vdd = spice.CORNERS[corner][0]
-    results, brackets = strike.strike(cell, corner, header(corner, folder), netlist(cell), vdd, folder, prune=False)
+    results, brackets = strike.strike(cell, corner, spice.header_file(corner, folder), netlist(cell), vdd, folder, prune=False)
     return job, results, brackets
 
 
@@ -56,7 +49,7 @@ def step_check(job: tuple[str, str, float]):
     corner, what, step = job
     folder = BUILD / "step" / f"{what}_{step * 1000:g}ps"
     vdd = spice.CORNERS[corner][0]
-    head = header(corner, folder)
+    head = spice.header_file(corner, folder)
     if what == "latch":
         cell = strike.LATCH
         return job, strike.simulate(cell, strike.cases(cell), corner, head, netlist(cell), vdd, folder, "ceiling",

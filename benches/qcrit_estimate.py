@@ -85,19 +85,10 @@ def number(word: str) -> float:
     return value
 
 
-def subcircuit(text: str, cell: str) -> list[str]:
-    """The lines inside .subckt cell, continuation lines joined."""
-    joined = re.sub(r"\n\s*\+", " ", text)
-    body = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s.*?^\s*\.ends", joined, re.I | re.M | re.S)
-    if not body:
-        raise spice.SpiceError(f"no .subckt {cell} closed by .ends")
-    return body.group(0).splitlines()[1:-1]
-
-
 def wiring(text: str, cell: str, net: str) -> float:
     """Sum in F of the extracted wiring capacitors (Cw lines) on net."""
     total, count = 0.0, 0
-    for line in subcircuit(text, cell):
+    for line in spice.subcircuit(text, cell):
         words = line.split()
         if not words or not words[0].lower().startswith("cw"):
             continue
@@ -238,9 +229,7 @@ def measure(corner: str, folder: Path, netlist: Path, case: strike.Case = CASE) 
 def bisected(corner: str, folder: Path, netlist: Path, case: strike.Case = CASE) -> tuple[float, float]:
     """The strike bench's bracket (low, high] in C for the case alone."""
     folder = Path(folder).resolve() / f"strike_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* {corner}\n" + spice.corner_header(corner))
+    header = spice.header_file(corner, folder)
     vdd = spice.CORNERS[corner][0]
 
     def simulate_round(runs, tag):

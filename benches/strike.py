@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import itertools
 import math
-import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -231,12 +230,12 @@ def deck(cell: Cell, runs: list[Case], corner: str, header: Path, netlist: Path,
 
 def check_nodes(netlist: Path, cell: Cell) -> None:
     """Every node that the bench strikes or reads must be a net of the cell's subcircuit."""
-    text = re.sub(r"\n\s*\+", " ", netlist.read_text(errors="replace"))
-    body = re.search(rf"^\s*\.subckt\s+{re.escape(cell.name)}\s.*?^\s*\.ends", text, re.I | re.M | re.S)
-    if not body:
-        raise SpiceError(f"{netlist}: no .subckt {cell.name}")
+    try:
+        body = spice.subcircuit(netlist.read_text(errors="replace"), cell.name)
+    except SpiceError as error:
+        raise SpiceError(f"{netlist}: {error}") from None
     nets = set()
-    for line in body.group(0).splitlines()[1:-1]:
+    for line in body:
         words = [word.lower() for word in line.split() if "=" not in word]
         # Element lines only: the name first, then nets, then a model or a value
         if words and words[0][0] in "xcrm":

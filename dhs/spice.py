@@ -205,6 +205,27 @@ def check_ports(netlist: Path, cell: str, ports: tuple[str, ...]) -> None:
         raise SpiceError(f"{netlist}: {cell} has ports {' '.join(named)}, expected {' '.join(ports)}")
 
 
+def subcircuit(text: str, cell: str) -> list[str]:
+    """The lines inside .subckt cell, continuation lines joined."""
+    joined = re.sub(r"\n\s*\+", " ", text)
+    body = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s.*?^\s*\.ends", joined, re.I | re.M | re.S)
+    if not body:
+        raise SpiceError(f"no .subckt {cell} closed by .ends")
+    return body.group(0).splitlines()[1:-1]
+
+
+def header_file(corner: str, folder: Path) -> Path:
+    """corner_header written to folder/header.spice, the folder made first."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "header.spice"
+        path.write_text(f"* {corner}\n" + corner_header(corner))
+    except OSError as error:
+        raise SpiceError(f"cannot write a header into {folder}: {error}") from None
+    return path
+
+
 def end_measures(case: str, probes: dict[str, str], time: float) -> list[str]:
     """meas lines that print each node's probe at time (ns) as case_node, for end_values."""
     return [f"meas tran {case}_{node} find v({probe}) at={time:g}n" for node, probe in probes.items()]

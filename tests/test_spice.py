@@ -128,3 +128,18 @@ def test_garbled_or_empty_limits_fail(tmp_path, text):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no_such"):
         spice.read_corners([tmp_path / "no_such.limits.toml"])
+
+
+def test_header_file_holds_the_corner(tmp_path):
+    path = spice.header_file("ss", tmp_path / "run")
+    assert path.read_text() == "* ss\n" + spice.corner_header("ss")
+    with pytest.raises(spice.SpiceError, match="unknown corner"):
+        spice.header_file("nokit", tmp_path / "other")
+
+
+@pytest.mark.parametrize("text", [".subckt other A B\nR1 A B 1k\n.ends\n", ".subckt cell A B\nR1 A B 1k\n"])
+def test_subcircuit_needs_the_cell_closed(text):
+    with pytest.raises(spice.SpiceError, match="no .subckt cell"):
+        spice.subcircuit(text, "cell")
+    body = spice.subcircuit(".subckt cell A\n+ B\nR1 A\n+ B 1k\n.ends cell\n", "cell")
+    assert [line.split() for line in body] == [["R1", "A", "B", "1k"]]
