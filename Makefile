@@ -1,15 +1,16 @@
 # dataholdslice library build
 PYTHON ?= python3
-CELLS  := dhs_endtap dhs_latch_dice dhs_dffr_dice
+CELLS  := dhs_endtap dhs_latch_dice dhs_dffr_dice dhs_mos_pairs
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef)
+CDL    := build/cdl/dhs_mos_pairs.cdl
 FRAMEWORK := $(wildcard dhs/*.py) tech/sg13g2.yaml
 STAGE  := bash .ci/stage
 
 STRUCK := dhs_latch_dice dhs_dffr_dice sg13g2_dfrbp_1
 
-.PHONY: all deps gds lef publish hardening test unit signoff clean
-all: deps gds lef
+.PHONY: all deps gds lef cdl publish hardening test unit signoff clean
+all: deps gds lef cdl
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -18,6 +19,7 @@ build/.deps: requirements.txt
 
 gds: deps $(GDS)
 lef: deps $(LEF)
+cdl: deps $(CDL)
 
 .SECONDEXPANSION:
 build/gds/%.gds: cells/$$*/$$*.py $(FRAMEWORK)
@@ -25,6 +27,14 @@ build/gds/%.gds: cells/$$*/$$*.py $(FRAMEWORK)
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl dhs/lef.py
 	$(PYTHON) -m dhs.lef $< cells/$*/$*.cdl $@
+
+# The template array's abstract covers it whole; nothing is routed over a test array.
+build/lef/dhs_mos_pairs.lef: build/gds/dhs_mos_pairs.gds build/cdl/dhs_mos_pairs.cdl dhs/lef.py
+	$(PYTHON) -m dhs.lef $< build/cdl/dhs_mos_pairs.cdl $@ --cover
+
+# The template array's schematic is generated from the same template sequence as its layout.
+build/cdl/dhs_mos_pairs.cdl: cells/dhs_mos_pairs/dhs_mos_pairs.py $(FRAMEWORK)
+	$(PYTHON) $< --cdl $@
 
 # Refresh the committed views from the build; signoff's `rebuilt` check compares them.
 publish: lef

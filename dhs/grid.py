@@ -3,6 +3,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from dhs.tech import DBU, Tech, TechError, um
 
 
@@ -132,53 +134,127 @@ def load_grids(tech: Tech) -> Grids:
     return Grids(placement, routing)
 
 
+@dataclass(frozen=True)
+class Edge:
+    """What a template shows its neighbour at one side.
+
+    `role` is "open" (no diffusion reaches the side), "contact" (a contacted source/drain column of
+    its own ends there) or "shared" (a gate lies on the side, and its diffusion runs on by `reach`
+    into the neighbour's contact column). `poly` and `metal` are the distances from the side inwards
+    to the template's nearest GatPoly and Metal1 at its gate contacts' height, negative where they
+    reach beyond it. The spaces are the rules that the two neighbours keep between them.
+    """
+    role: str = "open"
+    kind: str = ""
+    width: int = 0
+    poly: int = 10 ** 6
+    metal: int = 10 ** 6
+    reach: int = 0
+    poly_space: int = 0
+    metal_space: int = 0
+    activ_space: int = 0
+
+
+def junction(left: str, a: Edge, right: str, b: Edge) -> None:
+    """Refuse two abutting templates whose sides cannot meet; the message names both."""
+    where = f"{left} beside {right}"
+    for shared, owner, side in ((a, b, left), (b, a, right)):
+        if shared.role != "shared":
+            continue
+        if owner.role != "contact" or owner.kind != shared.kind:
+            raise GridError(f"{where}: {side} shares its edge column, but its neighbour has no "
+                            f"{shared.kind} contact column there to share")
+        if owner.width > shared.width:
+            raise GridError(f"{where}: a shared column belongs to the narrower finger, but the owner is "
+                            f"{_um(owner.width)} wide and the sharing finger {_um(shared.width)}")
+        if owner.width < shared.width and owner.poly - shared.reach < shared.activ_space:
+            raise GridError(f"{where}: the wider finger's diffusion would lie "
+                            f"{_um(owner.poly - shared.reach)} from the narrower one's GatPoly, under "
+                            f"{_um(shared.activ_space)}")
+    for what, gap, need in (("GatPoly", a.poly + b.poly, max(a.poly_space, b.poly_space)),
+                            ("Metal1", a.metal + b.metal, max(a.metal_space, b.metal_space))):
+        if gap < need:
+            raise GridError(f"{where}: their gate contacts' {what} would lie {_um(gap)} apart, "
+                            f"under {_um(need)}")
+
+
 class Builder:
     """The design database of one cell: templates placed on the placement grid, wires and vias on
-    the routing grids, pins labelled on their metal. `finish` flattens it into one cell."""
+    the routing grids, pins labelled on their metal. `finish` flattens it into one cell.
 
-    def __init__(self, tech: Tech, grids: Grids, name: str, placement: str = "placement_basic"):
-        import klayout.db as db
-        from dhs import primitives
-        self.db, self.primitives = db, primitives
-        primitives.library()
+    `library` is a registered KLayout library of templates that also answers `check(name, params)`
+    (refusing parameters it cannot draw) and `edges(name, params)` (the two Edges)."""
+
+    def __init__(self, tech: Tech, grids: Grids, name: str, library, placement: str = "placement_basic"):
+        self.library = library
         self.tech, self.grids, self.name = tech, grids, name
         self.grid = grids.placement[placement]
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
+        self.edges = {}       # cell index -> (label, left Edge, right Edge, row kind)
+        self.placed = []      # (y, mirror, row kind, x0, x1, cell index)
+        self.outlines = {}    # cell index -> (width, height)
 
     def layer(self, name: str) -> int:
         return self.layout.layer(*self.tech.layer(name))
 
     def outline(self, cell) -> tuple[int, int]:
+        if cell.cell_index() in self.outlines:
+            return self.outlines[cell.cell_index()]
         box = cell.bbox_per_layer(self.layer("prBoundary.boundary"))
         if box.empty():
             raise GridError(f"template {cell.name}: no prBoundary outline")
         if box.left or box.bottom:
             raise GridError(f"template {cell.name}: outline starts at ({_um(box.left)}, {_um(box.bottom)}), not at its origin")
+        self.outlines[cell.cell_index()] = box.width(), box.height()
         return box.width(), box.height()
 
     def template(self, pcell: str, **params):
-        """A primitive's variant; refused if its parameters or its outline are off the grid."""
-        self.primitives.check(pcell, params)
-        cell = self.layout.create_cell(pcell, self.primitives.LIBRARY, params)
+        """A template's variant; refused if its parameters or its outline are off the grid."""
+        self.library.check(pcell, params)
+        cell = self.layout.create_cell(pcell, self.library.name(), params)
         if cell is None:
-            raise GridError(f"template {pcell}: no such primitive")
+            raise GridError(f"template {pcell}: no such template in {self.library.name()}")
         label = pcell + "(" + ", ".join(f"{k}={v}" for k, v in sorted(params.items())) + ")"
         self.grid.check_outline(label, *self.outline(cell))
+        self.edges[cell.cell_index()] = (label, *self.library.edges(pcell, params), params.get("kind", ""))
         return cell
 
     def place(self, cell, x: int, y: int, mirror: bool = False):
         """Place a template with its origin at (x, y); mirror flips it about its own x axis."""
         self.grid.check_origin(cell.name, x, y)
-        db = self.db
         rot = db.Trans.M0 if mirror else db.Trans.R0
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, x, y)))
+        if cell.cell_index() in self.edges:
+            kind = self.edges[cell.cell_index()][3]
+            self.placed.append((y, mirror, kind, x, x + self.outline(cell)[0], cell.cell_index()))
+
+    def check_rows(self):
+        """Every pair of abutting templates in a row meets; a shared side has a neighbour."""
+        rows = {}
+        for y, mirror, kind, x0, x1, index in self.placed:
+            rows.setdefault((y, mirror, kind), []).append((x0, x1, index))
+        for row in rows.values():
+            row.sort()
+            for k, (x0, x1, index) in enumerate(row):
+                label, left, right, _ = self.edges[index]
+                before = row[k - 1] if k and row[k - 1][1] == x0 else None
+                after = row[k + 1] if k + 1 < len(row) and row[k + 1][0] == x1 else None
+                if before is None and left.role == "shared":
+                    raise GridError(f"{label} at x = {_um(x0)}: its left edge column is shared, and no "
+                                    f"template abuts it there")
+                if after is None and right.role == "shared":
+                    raise GridError(f"{label} at x = {_um(x0)}: its right edge column is shared, and no "
+                                    f"template abuts it there")
+                if after is not None:
+                    other, other_left, _, _ = self.edges[after[2]]
+                    junction(f"{label} at x = {_um(x0)}", right, other, other_left)
 
     def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int):
         if x1 <= x0 or y1 <= y0:
             raise GridError(f"{self.name}: empty {layer} rectangle ({x0}, {y0}, {x1}, {y1})")
-        self.top.shapes(self.layer(layer)).insert(self.db.Box(x0, y0, x1, y1))
+        self.top.shapes(self.layer(layer)).insert(db.Box(x0, y0, x1, y1))
 
     def via(self, routing: str, x: int, y: int):
         for layer, box in self.grids.routing[routing].via_shapes(x, y):
@@ -188,14 +264,16 @@ class Builder:
         """A pin: the metal, its pin purpose over it, and its name on the metal's text purpose."""
         self.rect(f"{metal}.drawing", x0, y0, x1, y1)
         self.rect(f"{metal}.pin", x0, y0, x1, y1)
-        text = self.db.Text(name, self.db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        text = db.Text(name, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
         self.top.shapes(self.layer(f"{metal}.text")).insert(text)
 
     def finish(self, width: int, height: int):
-        """Flatten into one cell with one prBoundary; refused if the outline is off the grid."""
+        """Flatten into one cell with one prBoundary; refused if the outline is off the grid or two
+        abutting templates cannot meet."""
         self.grid.check_outline(self.name, width, height)
+        self.check_rows()
         self.top.flatten(True)
         pr = self.layer("prBoundary.boundary")
         self.top.shapes(pr).clear()
-        self.top.shapes(pr).insert(self.db.Box(0, 0, width, height))
+        self.top.shapes(pr).insert(db.Box(0, 0, width, height))
         return self.layout

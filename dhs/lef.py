@@ -46,7 +46,9 @@ def _rects(region: db.Region):
             yield box
 
 
-def write_lef(gds: Path, cdl: Path, out: Path, tech=None) -> str:
+def write_lef(gds: Path, cdl: Path, out: Path, tech=None, cover: bool = False) -> str:
+    """The LEF abstract of one cell. With cover, each metal's obstruction is the whole outline less
+    its pins, not the cell's own shapes: for a test array that nothing routes over."""
     tech = tech or techmod.load()
     layout = db.Layout()
     layout.read(str(gds))
@@ -97,7 +99,10 @@ def write_lef(gds: Path, cdl: Path, out: Path, tech=None) -> str:
         lines += ["    END", f"  END {pin}"]
     obs = []
     for metal in METALS:
-        rest = region(f"{metal}.drawing") - pin_area[metal]
+        drawn = region(f"{metal}.drawing")
+        if cover and not drawn.is_empty():
+            drawn = db.Region(outline)
+        rest = drawn - pin_area[metal]
         boxes = sorted(_rects(rest), key=lambda b: (b.bottom, b.left))
         if boxes:
             obs.append(f"    LAYER {metal} ;")
@@ -112,9 +117,10 @@ def write_lef(gds: Path, cdl: Path, out: Path, tech=None) -> str:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 -m dhs.lef CELL.gds CELL.cdl OUT.lef")
+    args = [a for a in sys.argv[1:] if a != "--cover"]
+    if len(args) != 3 or len(sys.argv) - len(args) > 2:
+        sys.exit("usage: python3 -m dhs.lef CELL.gds CELL.cdl OUT.lef [--cover]")
     try:
-        write_lef(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]))
+        write_lef(Path(args[0]), Path(args[1]), Path(args[2]), cover="--cover" in sys.argv)
     except (LefError, techmod.TechError, OSError) as exc:
         sys.exit(f"dhs.lef: {exc}")

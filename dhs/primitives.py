@@ -1,9 +1,13 @@
 """Row primitives"""
 from __future__ import annotations
 
+from functools import cache
+
 import klayout.db as db
 
 from dhs import tech as techmod
+from dhs.grid import Edge
+from dhs.slice_template import TEMPLATE
 from dhs.tech import um
 
 LIBRARY = "dhs_primitives"
@@ -14,6 +18,10 @@ HEIGHT_Y = 2            # outline height in Y
 NTAP_ACTIV_UM = 0.30    # ntap band Activ height: Cont 0.16 + 2 x Cnt.c 0.07
 
 _tech = None
+
+
+class TemplateError(ValueError):
+    """A template asked for with parameters it cannot draw; the message names both."""
 
 
 def tech():
@@ -85,10 +93,18 @@ def draw_tap_band(cell: db.Cell, kind: str, columns: int, contacts: list[int], e
 
 class _TapPrimitive(db.PCellDeclarationHelper):
     part = ""
+    choices = {}
 
     def __init__(self):
         super().__init__()
         self.param("kind", self.TypeString, "ptap or ntap", default="ptap", choices=[["ptap", "ptap"], ["ntap", "ntap"]])
+
+    @classmethod
+    def check(cls, name: str, params: dict) -> None:
+        for key, allowed in dict({"kind": TAP_KINDS}, **cls.choices).items():
+            if key in params and params[key] not in allowed:
+                raise TemplateError(f"template {name}: {key} = {params[key]!r}; only "
+                                    f"{', '.join(map(str, allowed))} are templates")
 
     def display_text_impl(self):
         return f"{self.kind}_{self.part}"
@@ -96,6 +112,7 @@ class _TapPrimitive(db.PCellDeclarationHelper):
 
 class TapBoundary(_TapPrimitive):
     part = "boundary"
+    choices = {"end": ("left", "right")}
 
     def __init__(self):
         super().__init__()
@@ -121,6 +138,7 @@ class TapCore(_TapPrimitive):
 
 class TapSpace(_TapPrimitive):
     part = "space"
+    choices = {"n": (1, 2, 4)}
 
     def __init__(self):
         super().__init__()
@@ -142,15 +160,12 @@ MOS_KINDS = ("nmos", "pmos")
 MOS_HEIGHT_Y = 5        # outline height in Y, from the row's rail line towards the slice's middle gap
 
 
-class TemplateError(ValueError):
-    """A template asked for with parameters it cannot draw; the message names both."""
-
-
 def _xy():
     grid = tech().config["placement_grids"]["placement_basic"]
     return um(grid["x"]), um(grid["y"])
 
 
+@cache
 def row_band(kind: str) -> tuple[int, int]:
     """Lowest and highest Activ edge of a MOS row, in nm from the template's origin (its rail line).
 
@@ -158,7 +173,6 @@ def row_band(kind: str) -> tuple[int, int]:
     height plus pSD.d1 and pSD.i (the pSD band stops short of the ntap Activ), up to NW.c inside the
     NWell. A finger must also leave room for its gate contact inside the outline (check_width).
     """
-    from dhs.slice import TEMPLATE
     t = tech()
     _, y = _xy()
     nwell = um(TEMPLATE.nwell_edge)
@@ -175,7 +189,6 @@ def row_band(kind: str) -> tuple[int, int]:
 
 def psd_band() -> tuple[int, int]:
     """The PMOS rows' pSD band, from the ntap band (pSD.d1) to the NWell edge, from the rail line."""
-    from dhs.slice import TEMPLATE
     t = tech()
     _, y = _xy()
     return (um(NTAP_ACTIV_UM) // 2 + t.rule_dbu("pSD.d1"),
@@ -201,6 +214,7 @@ def check_width(template: str, kind: str, w: float) -> int:
     return n
 
 
+@cache
 def width_range(kind: str) -> tuple[int, int]:
     """Least and greatest finger width of a row, in nm: Activ inside the row band and the gate
     contact inside the outline."""
@@ -212,6 +226,7 @@ def width_range(kind: str) -> tuple[int, int]:
     return least, most - most % 10
 
 
+@cache
 def contact_rows(kind: str, w: int) -> tuple[int, int]:
     """First and last edge of the contact column in a finger, contacts centred, on the kit's grid."""
     t = tech()
@@ -224,6 +239,7 @@ def contact_rows(kind: str, w: int) -> tuple[int, int]:
     return y0, y0 + span
 
 
+@cache
 def pad_y(kind: str, w: int) -> int:
     """Centre of a gate's contact: the first Y track that keeps Cnt.e from the finger's Activ and
     M1.b from the Metal1 over its source and drain contacts."""
@@ -262,6 +278,9 @@ class _Mos:
     def activ(self, first: int, last: int):
         self.box("Activ.drawing", first * self.x, self.low, (last + 1) * self.x, self.top)
 
+    def activ_x(self, x0: int, x1: int):
+        self.box("Activ.drawing", x0, self.low, x1, self.top)
+
     def contacts(self, col: int):
         """Contacts centred in the finger at a column's centre, under a Metal1 strap."""
         t = self.t
@@ -275,12 +294,14 @@ class _Mos:
 
     def gate(self, boundary: int, pad_col: int):
         """A gate on the boundary before column `boundary`, its contact pad over column pad_col."""
+        self.gate_at(boundary * self.x, self.centre(pad_col))
+
+    def gate_at(self, gx: int, px: int):
+        """A gate on the line x = gx, its contact pad centred at x = px."""
         t = self.t
         half = t.rule_dbu("Gat.a") // 2
-        gx = boundary * self.x
         bottom = self.low - t.rule_dbu("Gat.c")
         py, ph = pad_y(self.kind, self.w), _pad_half()
-        px = self.centre(pad_col)
         self.box("GatPoly.drawing", gx - half, bottom, gx + half, py + ph)
         self.box("GatPoly.drawing", min(gx - half, px - ph), py - ph, max(gx + half, px + ph), py + ph)
         cnt, cap = t.rule_dbu("Cnt.a"), t.rule_dbu("M1.c1")
@@ -288,8 +309,38 @@ class _Mos:
         self.box("Metal1.drawing", px - cnt // 2 - cap, py - cnt // 2, px + cnt // 2 + cap, py + cnt // 2)
 
 
+def poly_span(gx: int, px: int) -> tuple[int, int]:
+    """x range of a gate's GatPoly at its contact's height."""
+    half, ph = tech().rule_dbu("Gat.a") // 2, _pad_half()
+    return min(gx - half, px - ph), max(gx + half, px + ph)
+
+
+def side_edges(kind: str, w: int, columns: int, roles: tuple[str, str], gates,
+               metal: tuple[int, int] | None = None) -> tuple[Edge, Edge]:
+    """The two Edges of a MOS template from its side roles, its (gate x, pad x) list and any
+    Metal1 span of its own that rises to the gate contacts' height."""
+    t = tech()
+    x = _xy()[0]
+    width = columns * x
+    polys = [poly_span(gx, px) for gx, px in gates]
+    pad = t.rule_dbu("Cnt.a") // 2 + t.rule_dbu("M1.c1")
+    metals = [(px - pad, px + pad) for _, px in gates] + ([metal] if metal else [])
+    reach = t.rule_dbu("Gat.a") // 2 + t.rule_dbu("Act.c")
+    rules = dict(poly_space=t.rule_dbu("Gat.b"), metal_space=t.rule_dbu("M1.b"),
+                 activ_space=t.rule_dbu("Gat.d"))
+
+    def side(role, poly, metal_gap):
+        return Edge(role, kind, w, poly, metal_gap, reach if role == "shared" else 0, **rules)
+
+    return (side(roles[0], min((a for a, _ in polys), default=10 ** 6),
+                 min((a for a, _ in metals), default=10 ** 6)),
+            side(roles[1], width - max((b for _, b in polys), default=-10 ** 6),
+                 width - max((b for _, b in metals), default=-10 ** 6)))
+
+
 class _MosPrimitive(db.PCellDeclarationHelper):
     part = ""
+    choices = {}          # parameter -> allowed values, besides kind and w
 
     def __init__(self):
         super().__init__()
@@ -305,10 +356,32 @@ class _MosPrimitive(db.PCellDeclarationHelper):
         m.outline()
         return m
 
+    @classmethod
+    def check(cls, name: str, params: dict) -> None:
+        """Refuse, before KLayout draws it, a variant that this template does not draw."""
+        kind = params.get("kind", "nmos")
+        check_width(name, kind, params.get("w", 0.3))
+        for key, allowed in cls.choices.items():
+            if key in params and params[key] not in allowed:
+                raise TemplateError(f"template {name}: {key} = {params[key]!r}; only "
+                                    f"{', '.join(map(str, allowed))} are templates")
+
+    @classmethod
+    def plan(cls, params: dict) -> tuple[int, tuple[str, str], list[tuple[int, int]]]:
+        """Columns, side roles and (gate x, pad x) of each gate."""
+        return 1, ("open", "open"), []
+
+    @classmethod
+    def edges(cls, params: dict) -> tuple[Edge, Edge]:
+        kind, w = params.get("kind", "nmos"), round(params.get("w", 0.3) * 1000)
+        columns, roles, gates = cls.plan(params)
+        return side_edges(kind, w, columns, roles, gates)
+
 
 class MosBoundary(_MosPrimitive):
     """Row end, 1 X: no Activ, so a row's diffusion stays clear of the slice's side."""
     part = "boundary"
+    choices = {"end": ("left", "right")}
 
     def __init__(self):
         super().__init__()
@@ -321,6 +394,13 @@ class MosBoundary(_MosPrimitive):
 class MosLocalBoundary(_MosPrimitive):
     """Diffusion break between cores, 1 X, with a dummy GatPoly line at its centre."""
     part = "local_boundary"
+
+    @classmethod
+    def edges(cls, params):
+        x = _xy()[0]
+        gap = x // 2 - tech().rule_dbu("Gat.a") // 2
+        side = Edge(poly=gap, poly_space=tech().rule_dbu("Gat.b"))
+        return side, side
 
     def produce_impl(self):
         m = self.shapes(1)
@@ -335,42 +415,99 @@ class MosLocalBoundary(_MosPrimitive):
 
 class MosSpace(_MosPrimitive):
     part = "space"
+    choices = {"n": (1, 2, 4)}
 
     def __init__(self):
         super().__init__()
         self.param("n", self.TypeInt, "width in X: 1, 2 or 4", default=1)
+
+    @classmethod
+    def plan(cls, params):
+        return params.get("n", 1), ("open", "open"), []
 
     def produce_impl(self):
         self.shapes(self.n)
 
 
 class MosNf1(_MosPrimitive):
-    """One finger. Its gate contact sits over the source/drain column on the gate's side (reach 1)
-    or over an extra empty column beyond it (reach 2)."""
+    """One finger. Its gate contact sits over the source/drain column on the gate's side (reach 1),
+    over an extra empty column beyond it (reach 2), or on the gate line itself (centre). A shared
+    side has no column of its own: the gate lies on that side, and the diffusion runs on into the
+    neighbour's contact column by Act.c beyond the gate, which keeps a step between two widths there
+    Act.c from this gate and Gat.d from the neighbour's."""
     part = "nf1"
+    choices = {"gate": ("left", "right", "centre"), "reach": (1, 2),
+               "left": ("contact", "shared"), "right": ("contact", "shared")}
 
     def __init__(self):
         super().__init__()
-        self.param("gate", self.TypeString, "side of the gate contact", default="left",
-                   choices=[["left", "left"], ["right", "right"]])
+        self.param("gate", self.TypeString, "gate contact: left, right or centre", default="left",
+                   choices=[["left", "left"], ["right", "right"], ["centre", "centre"]])
         self.param("reach", self.TypeInt, "gate contact 1 or 2 columns from the gate", default=1)
+        self.param("left", self.TypeString, "left side: contact or shared", default="contact",
+                   choices=[["contact", "contact"], ["shared", "shared"]])
+        self.param("right", self.TypeString, "right side: contact or shared", default="contact",
+                   choices=[["contact", "contact"], ["shared", "shared"]])
+
+    @classmethod
+    def check(cls, name, params):
+        super().check(name, params)
+        gate, reach = params.get("gate", "left"), params.get("reach", 1)
+        left, right = params.get("left", "contact"), params.get("right", "contact")
+        if left == right == "shared":
+            raise TemplateError(f"template {name}: one finger cannot share both its edge columns")
+        if reach == 2 and (gate == "centre" or "shared" in (left, right)):
+            raise TemplateError(f"template {name}: reach 2 takes a left or right gate contact and "
+                                f"no shared edge")
+        if (left == "shared" and gate == "left") or (right == "shared" and gate == "right"):
+            raise TemplateError(f"template {name}: the gate contact of a finger with a shared {gate} "
+                                f"edge would lie over its neighbour's column")
+
+    @classmethod
+    def plan(cls, params):
+        x = _xy()[0]
+        gate, reach = params.get("gate", "left"), params.get("reach", 1)
+        left, right = params.get("left", "contact"), params.get("right", "contact")
+        if left == "shared":
+            return 1, ("shared", "contact"), [(0, x // 2 if gate == "right" else 0)]
+        if right == "shared":
+            return 1, ("contact", "shared"), [(x, x // 2 if gate == "left" else x)]
+        if reach == 2:
+            if gate == "left":
+                return 3, ("open", "contact"), [(2 * x, x // 2)]
+            return 3, ("contact", "open"), [(x, 5 * x // 2)]
+        pad = {"left": x // 2, "right": 3 * x // 2, "centre": x}[gate]
+        return 2, ("contact", "contact"), [(x, pad)]
 
     def produce_impl(self):
-        m = self.shapes(2 if self.reach == 1 else 3)
-        first = 1 if (self.reach == 2 and self.gate == "left") else 0
-        m.activ(first, first + 1)
-        m.contacts(first)
-        m.contacts(first + 1)
-        if self.reach == 1:
-            pad = first if self.gate == "left" else first + 1
+        params = {"gate": self.gate, "reach": self.reach, "left": self.left, "right": self.right}
+        columns, roles, gates = self.plan(params)
+        m = self.shapes(columns)
+        x = m.x
+        reach = m.t.rule_dbu("Gat.a") // 2 + m.t.rule_dbu("Act.c")
+        if roles[0] == "shared":
+            m.activ_x(-reach, x)
+            m.contacts(0)
+        elif roles[1] == "shared":
+            m.activ_x(0, x + reach)
+            m.contacts(0)
         else:
-            pad = 0 if self.gate == "left" else 2
-        m.gate(first + 1, pad)
+            first = 1 if roles[0] == "open" else 0
+            m.activ(first, first + 1)
+            m.contacts(first)
+            m.contacts(first + 1)
+        for gx, px in gates:
+            m.gate_at(gx, px)
 
 
 class MosNf2(_MosPrimitive):
     """Two fingers, gates joined over the middle column."""
     part = "nf2"
+
+    @classmethod
+    def plan(cls, params):
+        x = _xy()[0]
+        return 3, ("contact", "contact"), [(x, 3 * x // 2), (2 * x, 3 * x // 2)]
 
     def produce_impl(self):
         self.draw(self)
@@ -386,9 +523,42 @@ class MosNf2(_MosPrimitive):
         return m
 
 
+class MosNf2Split(_MosPrimitive):
+    """Two fingers over a shared middle contact, each gate its own: the gate contacts lie on the
+    outer columns (outer) or on the gate lines, 0.51 um apart (centre)."""
+    part = "nf2_split"
+    choices = {"pads": ("outer", "centre")}
+
+    def __init__(self):
+        super().__init__()
+        self.param("pads", self.TypeString, "gate contacts: outer or centre", default="outer",
+                   choices=[["outer", "outer"], ["centre", "centre"]])
+
+    @classmethod
+    def plan(cls, params):
+        x = _xy()[0]
+        if params.get("pads", "outer") == "outer":
+            return 3, ("contact", "contact"), [(x, x // 2), (2 * x, 5 * x // 2)]
+        return 3, ("contact", "contact"), [(x, x), (2 * x, 2 * x)]
+
+    def produce_impl(self):
+        columns, _, gates = self.plan({"pads": self.pads})
+        m = self.shapes(columns)
+        m.activ(0, 2)
+        for col in range(3):
+            m.contacts(col)
+        for gx, px in gates:
+            m.gate_at(gx, px)
+
+
 class MosStack(_MosPrimitive):
     """Two fingers in series, the middle diffusion uncontacted; each gate's contact on its outer side."""
     part = "stack"
+
+    @classmethod
+    def plan(cls, params):
+        x = _xy()[0]
+        return 3, ("contact", "contact"), [(x, x // 2), (2 * x, 5 * x // 2)]
 
     def produce_impl(self):
         m = self.shapes(3)
@@ -403,6 +573,17 @@ class MosDummy(_MosPrimitive):
     """Two fingers with gates and every source/drain joined on Metal1: a shorted dummy."""
     part = "dummy"
 
+    @classmethod
+    def plan(cls, params):
+        return MosNf2.plan(params)
+
+    @classmethod
+    def edges(cls, params):
+        kind, w = params.get("kind", "nmos"), round(params.get("w", 0.3) * 1000)
+        columns, roles, gates = cls.plan(params)
+        x, half = _xy()[0], tech().rule_dbu("Cnt.a") // 2
+        return side_edges(kind, w, columns, roles, gates, (x // 2 - half, 5 * x // 2 + half))
+
     def produce_impl(self):
         m = MosNf2.draw(self)
         py = pad_y(self.kind, m.w)
@@ -412,18 +593,25 @@ class MosDummy(_MosPrimitive):
 
 class MosTap(_MosPrimitive):
     """Body tie in a MOS row, 2 X: a ptap (pSD) in an NMOS row, an ntap (a hole in the pSD band)
-    in a PMOS row; pSD keeps pSD.j and pSD.d from the neighbours' gates and diffusion."""
+    in a PMOS row; pSD keeps pSD.j and pSD.d from the neighbours' gates and diffusion. The Activ
+    is widened to Act.d's area in a narrow row."""
     part = "tap"
+
+    @classmethod
+    def plan(cls, params):
+        return 2, ("open", "open"), []
 
     def produce_impl(self):
         m = _Mos(self.cell, self.kind, check_width(f"{self.kind}_tap", self.kind, self.w), 2)
         t = m.t
         m.box("prBoundary.boundary", 0, 0, 2 * m.x, MOS_HEIGHT_Y * m.y)
-        half = um(NTAP_ACTIV_UM) // 2
+        half = max(um(NTAP_ACTIV_UM), -(-round(t.rule("Act.d") * 1e6) // m.w)) // 2
+        half += -half % 5
         m.box("Activ.drawing", m.x - half, m.low, m.x + half, m.top)
         if self.kind == "nmos":
+            # pSD down to the row's rail line, where it joins the ptap band's (pSD.b, pSD.k)
             enc = t.rule_dbu("pSD.c1")
-            m.box("pSD.drawing", m.x - half - enc, m.low - enc, m.x + half + enc, m.top + enc)
+            m.box("pSD.drawing", m.x - half - enc, 0, m.x + half + enc, m.top + enc)
         else:
             lo, hi = psd_band()
             gap = half + t.rule_dbu("pSD.d1")
@@ -437,10 +625,10 @@ class MosTap(_MosPrimitive):
               y1 + t.rule_dbu("M1.c1"))
 
 
-# Template name -> (declaration, allowed values of its choice parameters, by name)
 MOS_TEMPLATES = {
     "mos_boundary": MosBoundary, "mos_local_boundary": MosLocalBoundary, "mos_space": MosSpace,
-    "mos_nf1": MosNf1, "mos_nf2": MosNf2, "mos_stack": MosStack, "mos_dummy": MosDummy, "mos_tap": MosTap,
+    "mos_nf1": MosNf1, "mos_nf2": MosNf2, "mos_nf2_split": MosNf2Split, "mos_stack": MosStack,
+    "mos_dummy": MosDummy, "mos_tap": MosTap,
 }
 TAP_TEMPLATES = {"tap_boundary": TapBoundary, "tap_local_boundary": TapLocalBoundary,
                  "tap_core": TapCore, "tap_space": TapSpace}
@@ -449,16 +637,18 @@ TAP_TEMPLATES = {"tap_boundary": TapBoundary, "tap_local_boundary": TapLocalBoun
 def check(template: str, params: dict) -> None:
     """Refuse, before KLayout draws it, a template or parameter that no primitive draws."""
     if template in TAP_TEMPLATES:
-        if template == "tap_space" and params.get("n", 1) not in (1, 2, 4):
-            raise TemplateError(f"template tap_space: n = {params['n']} X; only 1, 2 and 4 are templates")
-        return
-    if template not in MOS_TEMPLATES:
+        TAP_TEMPLATES[template].check(template, params)
+    elif template in MOS_TEMPLATES:
+        MOS_TEMPLATES[template].check(template, params)
+    else:
         raise TemplateError(f"template {template}: no such primitive")
-    check_width(template, params.get("kind", "nmos"), params.get("w", 0.3))
-    if template == "mos_space" and params.get("n", 1) not in (1, 2, 4):
-        raise TemplateError(f"template mos_space: n = {params['n']} X; only 1, 2 and 4 are templates")
-    if template == "mos_nf1" and params.get("reach", 1) not in (1, 2):
-        raise TemplateError(f"template mos_nf1: reach {params['reach']}; only 1 and 2 are templates")
+
+
+def edges(template: str, params: dict) -> tuple[Edge, Edge]:
+    check(template, params)
+    if template in TAP_TEMPLATES:
+        return Edge(), Edge()
+    return MOS_TEMPLATES[template].edges(params)
 
 
 class Primitives(db.Library):
@@ -468,6 +658,12 @@ class Primitives(db.Library):
         for name, cls in {**TAP_TEMPLATES, **MOS_TEMPLATES}.items():
             self.layout().register_pcell(name, cls())
         self.register(LIBRARY)
+
+    def check(self, template: str, params: dict) -> None:
+        check(template, params)
+
+    def edges(self, template: str, params: dict) -> tuple[Edge, Edge]:
+        return edges(template, params)
 
 
 _library = None

@@ -3,30 +3,16 @@ from __future__ import annotations
 
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from dhs import grid as gridmod
+from dhs import primitives
 from dhs import tech as techmod
+from dhs.primitives import TemplateError, contact_rows, pad_y
+from dhs.slice_template import TEMPLATE, SliceTemplate
 from dhs.tech import um
 
 
-@dataclass(frozen=True)
-class SliceTemplate:
-    """Numbers of the slice, in um (doc/slice-template.md)."""
-    height_y: int = 18               # 7.56 um
-    vss_rail: float = 0.54           # Metal1 [0, 0.54] and [7.02, 7.56]: covers the Via1 pad on track 1
-    vdd_rail: float = 0.30           # Metal1 centred on track 9; M1.b (not M1.e) to tracks 8 and 10
-    vss_strap: float = 0.92          # Metal3 [0, 0.92]: M3.e clear of Metal3 track 3
-    vdd_strap: float = 1.00          # Metal3 centred on track 9: M3.e clear of tracks 7 and 11
-    nwell_edge: float = 1.75         # NWell from 1.75 to 5.81 um, across both PMOS rows
-    supply_routing: str = "route_M1_M2_thin"
-    strap_routing: str = "route_M2_M3"
-    vss_tracks: tuple[int, int] = (1, 17)   # Metal1/Metal3 tracks of the VSS vias (y = 0.42, 7.14 um)
-    vdd_tracks: tuple[int, ...] = (9,)      # track of the VDD vias (y = 3.78 um)
-
-
-TEMPLATE = SliceTemplate()
 
 
 class Slice:
@@ -36,7 +22,7 @@ class Slice:
         self.tech = tech or techmod.load()
         self.grids = gridmod.load_grids(self.tech)
         self.t = template
-        self.b = gridmod.Builder(self.tech, self.grids, name)
+        self.b = gridmod.Builder(self.tech, self.grids, name, primitives.library())
         self.columns = columns
         self.x = self.b.grid.x
         self.y = self.b.grid.y
@@ -157,7 +143,6 @@ class Slice:
 
     def finger(self, kind: str, w: float, half: str):
         """(contacts' y range, gate contact y) of a finger of width w (um), in slice coordinates."""
-        from dhs.primitives import contact_rows, pad_y
         n = um(w)
         c0, c1 = contact_rows(kind, n)
         py = pad_y(kind, n)
@@ -223,7 +208,6 @@ def snap(value: float) -> int:
 
 def generate(name: str, build, argv: list[str]) -> None:
     """A cell generator's command line: build the layout and write OUT.gds, or say why it was refused."""
-    from dhs.primitives import TemplateError
     if len(argv) != 2:
         sys.exit(f"usage: {argv[0]} OUT.gds")
     out = Path(argv[1])

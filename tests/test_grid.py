@@ -9,9 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dhs import grid as gridmod   # noqa: E402
-from dhs import tech as techmod   # noqa: E402
-from dhs.grid import GridError    # noqa: E402
+from dhs import grid as gridmod         # noqa: E402
+from dhs import primitives              # noqa: E402
+from dhs import tech as techmod         # noqa: E402
+from dhs.grid import Edge, GridError, junction  # noqa: E402
 
 # Placement pitches and the kit's grid step, in database units (1 nm)
 X, Y, STEP = 510, 420, 5
@@ -29,7 +30,7 @@ def grids(tech):
 
 @pytest.fixture
 def builder(tech, grids):
-    return gridmod.Builder(tech, grids, "t_cell")
+    return gridmod.Builder(tech, grids, "t_cell", primitives.library())
 
 
 def test_grid_pitches(grids):
@@ -110,3 +111,57 @@ def test_via1_pads_have_the_kits_enclosures(grids):
     mx0, my0, mx1, my1 = boxes["Metal2.drawing"]
     assert (cx0 - mx0, mx1 - cx1) == (5, 5)
     assert (cy0 - my0, my1 - cy1) == (50, 50)
+
+
+# Sides of two abutting templates: a contact column, a gate on the side, rules as the kit's
+RULES = dict(poly_space=180, metal_space=180, activ_space=70)
+
+
+def contact(width=300, poly=445, metal=10 ** 6, kind="nmos"):
+    return Edge("contact", kind, width, poly, metal, 0, **RULES)
+
+
+def shared(width=300, poly=-65, metal=10 ** 6, kind="nmos"):
+    return Edge("shared", kind, width, poly, metal, 295, **RULES)
+
+
+@pytest.mark.parametrize("order", ["owner left", "owner right"])
+@pytest.mark.parametrize("owner, says", [
+    (Edge(), "no nmos contact column"),
+    (contact(kind="pmos"), "no nmos contact column"),
+    (shared(), "no nmos contact column"),
+    (contact(width=310), "belongs to the narrower finger"),
+])
+def test_shared_side_refused(order, owner, says):
+    sides = [("A", owner), ("B", shared())]
+    if order == "owner right":
+        sides.reverse()
+    with pytest.raises(GridError) as err:
+        junction(sides[0][0], sides[0][1], sides[1][0], sides[1][1])
+    print(order, err.value)
+    assert says in str(err.value) and "A" in str(err.value) and "B" in str(err.value)
+
+
+@pytest.mark.parametrize("order", ["owner left", "owner right"])
+def test_shared_side_on_a_narrower_or_equal_owner_accepted(order):
+    for owner in (contact(), contact(width=290, poly=365)):
+        pair = (owner, shared()) if order == "owner left" else (shared(), owner)
+        junction("A", pair[0], "B", pair[1])
+
+
+def test_wider_diffusion_near_the_owners_gate_refused():
+    # The sharing finger's diffusion runs 295 nm into the column; 70 nm (Gat.d) must stay to the owner's GatPoly
+    with pytest.raises(GridError, match="from the narrower one's GatPoly"):
+        junction("A", contact(width=290, poly=364), "B", shared())
+    junction("A", contact(width=290, poly=365), "B", shared())
+
+
+@pytest.mark.parametrize("what, field", [("GatPoly", "poly"), ("Metal1", "metal")])
+def test_gate_contacts_one_nm_too_close_refused(what, field):
+    near = {field: 90}
+    a, b = contact(**near), contact(**{field: 89})
+    with pytest.raises(GridError, match=f"{what} would lie 0.179 um apart"):
+        junction("A", a, "B", b)
+    with pytest.raises(GridError, match=f"{what} would lie 0.179 um apart"):
+        junction("B", b, "A", a)
+    junction("A", a, "B", contact(**{field: 90}))

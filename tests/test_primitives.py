@@ -22,14 +22,18 @@ VARIANTS = [
     ("mos_space", {"n": 1}), ("mos_space", {"n": 2}), ("mos_space", {"n": 4}),
     ("mos_nf1", {"gate": "left"}), ("mos_nf1", {"gate": "right"}),
     ("mos_nf1", {"gate": "left", "reach": 2}), ("mos_nf1", {"gate": "right", "reach": 2}),
-    ("mos_nf2", {}), ("mos_stack", {}), ("mos_dummy", {}), ("mos_tap", {}),
+    ("mos_nf1", {"gate": "centre"}),
+    ("mos_nf2", {}), ("mos_nf2_split", {"pads": "outer"}), ("mos_nf2_split", {"pads": "centre"}),
+    ("mos_stack", {}), ("mos_dummy", {}), ("mos_tap", {}),
 ]
+SHARED = [("mos_nf1", {"left": "shared", "gate": "right"}), ("mos_nf1", {"left": "shared", "gate": "centre"}),
+          ("mos_nf1", {"right": "shared", "gate": "left"}), ("mos_nf1", {"right": "shared", "gate": "centre"})]
 
 
 @pytest.fixture(scope="module")
 def builder():
     tech = techmod.load()
-    return gridmod.Builder(tech, gridmod.load_grids(tech), "t_primitives")
+    return gridmod.Builder(tech, gridmod.load_grids(tech), "t_primitives", primitives.library())
 
 
 def _boxes(cell, index):
@@ -95,12 +99,105 @@ def test_width_at_the_band_edge_accepted(builder, kind, w):
 
 
 @pytest.mark.parametrize("name, params, says", [
-    ("mos_space", {"n": 3}, "n = 3 X"),
-    ("mos_nf1", {"reach": 3}, "reach 3"),
+    ("mos_space", {"n": 3}, "n = 3;"),
+    ("mos_nf1", {"reach": 3}, "reach = 3;"),
     ("mos_nf3", {}, "mos_nf3: no such primitive"),
     ("mos_nf1", {"kind": "nokit"}, "kind 'nokit'"),
+    ("mos_nf1", {"left": "shared", "right": "shared"}, "cannot share both"),
+    ("mos_nf1", {"left": "shared", "reach": 2, "gate": "right"}, "reach 2 takes"),
+    ("mos_nf1", {"gate": "centre", "reach": 2}, "reach 2 takes"),
+    ("mos_nf1", {"left": "shared", "gate": "left"}, "over its neighbour's column"),
+    ("mos_nf1", {"right": "shared", "gate": "right"}, "over its neighbour's column"),
+    ("mos_nf1", {"left": "both"}, "left = 'both'"),
+    ("mos_nf2_split", {"pads": "inner"}, "pads = 'inner'"),
 ])
 def test_parameters_refused(builder, name, params, says):
     with pytest.raises(TemplateError) as err:
         builder.template(name, **dict({"kind": "nmos", "w": 0.3}, **params))
     assert says in str(err.value)
+
+
+def _gate_contacts(builder, cell):
+    activ = max(b.top for b in _boxes(cell, builder.layer("Activ.drawing")))
+    return sorted(b.center().x for b in _boxes(cell, builder.layer("Cont.drawing")) if b.bottom > activ)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("name, params", SHARED)
+def test_shared_side_has_its_gate_on_the_side(builder, kind, name, params):
+    cell = builder.template(name, kind=kind, w=0.5, **params)
+    assert builder.outline(cell)[0] == X
+    gates = [b for b in _boxes(cell, builder.layer("GatPoly.drawing")) if b.height() > 500]
+    side = 0 if params.get("left") == "shared" else X
+    assert [g.center().x for g in gates] == [side]
+    activ = list(_boxes(cell, builder.layer("Activ.drawing")))
+    beyond = -activ[0].left if side == 0 else activ[0].right - X
+    print(f"{params}: diffusion {beyond} nm beyond the shared side, gate contacts at {_gate_contacts(builder, cell)}")
+    assert beyond == 65 + 230                                  # Gat.a / 2 + Act.c
+    assert len({b.center().x for b in _boxes(cell, builder.layer("Cont.drawing"))} - {side}) == 1
+
+
+@pytest.mark.parametrize("pads, expect", [("outer", [X // 2, 5 * X // 2]), ("centre", [X, 2 * X])])
+def test_split_gates_have_contacts_of_their_own(builder, pads, expect):
+    cell = builder.template("mos_nf2_split", kind="nmos", w=0.3, pads=pads)
+    assert _gate_contacts(builder, cell) == expect
+    poly = db_region(cell, builder.layer("GatPoly.drawing"))
+    assert poly.count() == 2                                   # two gates, not joined
+
+
+def db_region(cell, layer):
+    import klayout.db as db
+    return db.Region(cell.begin_shapes_rec(layer)).merged()
+
+
+def _row(tech, parts, kind="nmos"):
+    b = gridmod.Builder(tech, gridmod.load_grids(tech), "t_row", primitives.library())
+    x = 0
+    for name, params in parts:
+        cell = b.template(name, kind=kind, w=0.3, **params)
+        b.place(cell, x, 0)
+        x += b.outline(cell)[0]
+    b.check_rows()
+    return x
+
+
+def test_two_fingers_on_one_shared_column_take_three_columns():
+    tech = techmod.load()
+    width = _row(tech, [("mos_nf1", {"gate": "left"}), ("mos_nf1", {"left": "shared", "gate": "right"})])
+    assert width == 3 * X
+
+
+@pytest.mark.parametrize("parts, says", [
+    ([("mos_tap", {}), ("mos_nf1", {"left": "shared", "gate": "right"})], "mos_tap(kind=nmos, w=0.3) at x = 0.000 um beside mos_nf1("),
+    ([("mos_nf1", {"right": "shared", "gate": "left"}), ("mos_space", {"n": 1})], "no nmos contact column"),
+    ([("mos_nf1", {"gate": "right"}), ("mos_nf1", {"left": "shared", "gate": "right"})], "GatPoly would lie 0.040 um"),
+    ([("mos_dummy", {}), ("mos_nf1", {"left": "shared", "gate": "centre"})], "Metal1 would lie 0.045 um"),
+    ([("mos_nf1", {"right": "shared", "gate": "left"})], "no template abuts it"),
+])
+def test_row_with_a_side_that_cannot_meet_refused(parts, says):
+    with pytest.raises(gridmod.GridError) as err:
+        _row(techmod.load(), parts)
+    print(err.value)
+    assert says in str(err.value)
+
+
+def test_shared_column_of_a_pmos_beside_an_nmos_refused():
+    tech = techmod.load()
+    b = gridmod.Builder(tech, gridmod.load_grids(tech), "t_row", primitives.library())
+    b.place(b.template("mos_nf1", kind="nmos", w=0.3, gate="left"), 0, 0)
+    b.place(b.template("mos_nf1", kind="pmos", w=0.3, left="shared", gate="right"), 2 * X, 0)
+    with pytest.raises(gridmod.GridError, match="no template abuts it"):
+        b.check_rows()
+
+
+def test_framework_has_no_function_local_import_of_its_own():
+    import ast
+    for path in sorted((ROOT / "dhs").glob("*.py")):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+                for inner in ast.walk(node):
+                    if isinstance(inner, ast.ImportFrom) and (inner.module or "").startswith("dhs"):
+                        raise AssertionError(f"{path.name}:{inner.lineno}: {ast.unparse(inner)}")
+                    if isinstance(inner, ast.Import) and any(a.name.startswith("dhs") for a in inner.names):
+                        raise AssertionError(f"{path.name}:{inner.lineno}: {ast.unparse(inner)}")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dhs.slice import TEMPLATE, Slice, generate, snap  # noqa: E402
+from dhs.slice import Slice, generate, snap  # noqa: E402
+from dhs.slice_template import TEMPLATE           # noqa: E402
 from dhs.tech import um                # noqa: E402
 
 NAME = "dhs_dffr_dice"

@@ -50,6 +50,7 @@ model libraries, `.temp` and `.param vdd`.
 | `benches/endtap.py` | `dhs_endtap` | `supply_leak_nA` | DC current from VDD through the cell to VSS, in nA, with VDD at the corner's supply and VSS at 0 |
 | `benches/latch_a1.py` | `dhs_latch_dice` | `single_copy_changes`, `both_copy_writes` | the latch holding against D while one G copy alone opens for 1 ns (each copy, both stored values), and while both copies open together |
 | `benches/dffr_a1.py` | `dhs_dffr_dice` | `single_copy_changes`, `both_copy_writes`, `both_reset_clears` | the idle flop with D ≠ Q while one clock copy alone pulses for 150 ps and 1 ns, or one reset copy alone is low for 1 ns (each copy, both stored values), and while both copies write or clear together |
+| `benches/mos_pairs.py SCHEMATIC` | `dhs_mos_pairs` | `drive_ratio_min`, `drive_ratio_max`, `nets_compared`, `nets_missing` | every gate on and the source/drain nets alternately at 0 and VDD, one operating point of the extracted array and one of its schematic; net currents matched by rank, because Magic names the array's nets by place |
 | `benches/strike.py CELL` | `dhs_latch_dice`, `dhs_dffr_dice`, the kit's `sg13g2_dfrbp_1` | `single_upsets`, `qcrit_single_min_fC` (the kit's: `qcrit_min_fC`), `pair_upsets`, `sensitive_pairs`, `unlisted_pairs`, `other_upsets`, and for the flop `qcrit_pair_min_fC` and `edge_strike_upsets` | single-event strikes (double exponential, rise 2 ps, fall 50 ps) at 1000 fC on every storage node, every pair of them, the other nodes that touch a ring, and, in the flop, every storage node 0.1 ns before its latch closes; a critical charge by 7-step log bisection where a single node (or a flop's pair) flips |
 
 `make hardening` extracts the struck cells with `signoff extract`, runs the strike bench on them at tt
@@ -73,8 +74,8 @@ open.
 | path | what it holds |
 |---|---|
 | `tech/sg13g2.yaml` | layer names, grids and via templates; numbers are read from the kit at load time |
-| `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice.py` (slice template), `lef.py`, `spice.py` |
-| `cells/<cell>/` | each cell's generator, CDL (written as source), Verilog model, committed LEF |
+| `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice_template.py` (the slice's numbers), `slice.py` (slice template), `lef.py`, `spice.py` |
+| `cells/<cell>/` | each cell's generator, CDL (written as source), Verilog model, committed LEF; `dhs_mos_pairs` is the MOS template array, whose schematic `make cdl` generates into `build/cdl/` |
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | `dhs.toml`, the locked limits, `pending` (every unmet figure and every part of the plan not built yet) |
 | `doc/` | `slice-template.md` (the slice's numbers, the technology loader and the LEF writer), `design_review.rst` (each review finding, its severity, its fix and what covers it) |

@@ -2,7 +2,7 @@
 
 The numbers of every slice, fixed against the kit's KLayout DRC deck (main and extra rules) for
 what `dhs_endtap` draws; rule values are the deck's own (its JSON value file), read by name in
-`dhs/tech.py`. Source: `dhs/slice.py` (`SliceTemplate`), `dhs/primitives.py`, `tech/sg13g2.yaml`.
+`dhs/tech.py`. Source: `dhs/slice_template.py` (`SliceTemplate`), `dhs/slice.py`, `dhs/primitives.py`, `dhs/grid.py`, `tech/sg13g2.yaml`.
 `dhs_endtap`, `dhs_latch_dice` and `dhs_dffr_dice` are drawn to it and pass the drc, lvs, pex and
 lef checks of `signoff run signoff/dhs.toml` (run of 2026-12-19 by `.ci/run`).
 
@@ -101,14 +101,46 @@ where the gate contacts of both rows lie. The upper half places the same primiti
 | `mos_boundary` (left, right) | 1 X | no Activ, so a row's diffusion stays 0.51 from the slice's side |
 | `mos_local_boundary` | 1 X | a diffusion break with a dummy GatPoly line at its centre (Gat.e 0.09 um² at least) |
 | `mos_space` | 1, 2 or 4 X | nothing but the row's implant |
-| `mos_nf1` (gate left or right, reach 1 or 2) | 2 or 3 X | one finger |
+| `mos_nf1` (gate left, right or centre; reach 1 or 2) | 2 or 3 X | one finger between two contact columns |
+| `mos_nf1` with a shared side (left or right) | 1 X | one finger whose gate lies on the shared side, with one contact column of its own |
 | `mos_nf2` | 3 X | two fingers, gates joined over the middle column |
+| `mos_nf2_split` (pads outer or centre) | 3 X | two fingers over a shared middle contact, each gate with its own contact |
 | `mos_stack` | 3 X | two fingers in series, the middle diffusion uncontacted |
 | `mos_dummy` | 3 X | two fingers with gates and diffusions joined on Metal1 |
 | `mos_tap` | 2 X | a body tie in the row, pSD keeping pSD.j and pSD.d from its neighbours |
 
-Templates that abut share their edge columns' diffusion, which then is one net. A local boundary
-or a space between two cores breaks the diffusion.
+A gate contact sits over the column left or right of its gate, or on the gate line itself
+(`centre`). Contacts on neighbouring gate lines are 0.51 apart, which keeps Gat.b (0.18) between
+their GatPoly pads and M1.b between their Metal1. `mos_tap` widens its Activ to Act.d (0.122 um²)
+in a narrow row, and in an NMOS row its pSD runs down to the rail line, where it joins the ptap
+band's (pSD.b, pSD.k).
+
+### Sides and shared columns
+
+Templates that abut on two contact columns share their diffusion, which then is one net. A local
+boundary or a space between two cores breaks the diffusion. A template side is open (no diffusion),
+a contact column of its own, or shared. A shared side has no column: its gate lies on the side, and
+its Activ runs on into the neighbour's contact column by Act.c (0.23) beyond the gate, so two
+fingers on one net take three columns where two `mos_nf1` with their own columns take four.
+
+The builder checks every pair of abutting templates in a row before it flattens the cell and
+refuses, naming both, a pair that cannot meet:
+
+- A shared side needs a contact column of the same MOS kind beside it (not a tap, a space, a
+  boundary or another shared side), and no template may leave a shared side without a neighbour.
+- A shared column belongs to the narrower finger. Where the sharing finger is wider, its Activ
+  beyond the gate keeps Gat.d (0.07) from the owner's GatPoly, which rules out a `centre` contact on
+  the owner's first gate.
+- The GatPoly and the Metal1 of the two templates' gate contacts (a dummy's Metal1 included) keep
+  Gat.b and M1.b across the side.
+
+`dhs_mos_pairs` holds every ordered pair that the builder accepts, in both kinds of row, unmirrored
+and mirrored: every pair at the least and at the greatest finger width of the row, and every pair
+whose diffusions meet with one finger at each width (972 pairs a kind, 5,424 devices). Its
+schematic is generated with its layout from the same template sequence. `signoff` judges it as
+every other cell (drc, lvs, pex, lef, original), and its bench compares the extracted array's net
+currents with the schematic's, with every gate on and the source/drain nets alternately at 0 and
+VDD (rows `mos_pairs_drive_low`, `mos_pairs_drive_high`, `mos_pairs_nets`).
 
 ## Node separation and the column budget (D5)
 
