@@ -101,3 +101,15 @@ def test_pin_shape_without_one_label_refused(gds, tech, tmp_path, extra):
     layout.write(str(bad))
     with pytest.raises(LefError, match=want):
         lefmod.write_lef(bad, CDL, tmp_path / "out.lef", tech)
+
+
+def test_cover_obstructs_the_whole_outline_less_the_pins(gds, tech, tmp_path):
+    text = lefmod.write_lef(gds, CDL, tmp_path / "cover.lef", tech, cover=True)
+    obs = text.split("  OBS\n")[1].split("  END\n")[0]
+    print(obs)
+    assert "LAYER Metal1 ;\n      RECT 0.000 0.000 1.020 7.560 ;" in obs
+    assert "LAYER Metal2 ;\n      RECT 0.000 0.000 1.020 7.560 ;" in obs
+    # Metal3 is the supply straps (pins) and the two gaps between them
+    assert re.findall(r"LAYER Metal3 ;\n((?:      RECT .*\n)+)", obs)[0].splitlines() == [
+        "      RECT 0.000 0.920 1.020 3.280 ;", "      RECT 0.000 4.280 1.020 6.640 ;"]
+    assert pin_blocks(text) == pin_blocks(lefmod.write_lef(gds, CDL, tmp_path / "plain.lef", tech))
