@@ -9,7 +9,7 @@ STAGE  := bash .ci/stage
 
 STRUCK := dhs_latch_dice dhs_dffr_dice sg13g2_dfrbp_1
 
-.PHONY: all deps gds lef cdl publish hardening test unit signoff clean
+.PHONY: all deps gds lef cdl publish hardening columns test unit signoff clean
 all: deps gds lef cdl
 
 deps: build/.deps
@@ -44,6 +44,10 @@ publish: lef
 hardening: gds
 	signoff extract signoff/dhs.toml $(STRUCK)
 	$(PYTHON) benches/hardening.py
+
+# Column count of latch, flop and clock driver on the MOS templates: reports/columns.md
+columns:
+	$(PYTHON) benches/columns.py
 
 unit: deps
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q tests
