@@ -9,7 +9,8 @@ backed A1 and A2 with short ngspice runs of an ideal-driven DICE on the kit's mo
 support the plan and are not sign-off. The review of the bank's budgets (findings B1 to B5 and
 C1 to C5) came from probes of the landed latch and flop. Every fix is now part of the architecture,
 which names each finding where it applies. Findings F1 to F5 came up while the flip-flop was built,
-from its ngspice runs and from ``signoff``'s checks of its layout.
+from its ngspice runs and from ``signoff``'s checks of its layout. Findings T1 to T3 came up with the
+shared-column templates, from their template array and the column count.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -264,9 +265,16 @@ names the item of the architecture, section 14, that builds its test, and that p
        least 25 X with 0.97 um writers in one finger and 27 X with 1.0 um writers in two. A
        randomised placement that met every separation rule reached only 28 X and 30 X, unrouted.
      - medium
-     - Templates that share a contacted source/drain column (item 2b), then the latch, the driver
-       and the flop drawn on them.
-     - Waits for item 2b (the shared-column templates and a column count on them).
+     - Templates that share a contacted source/drain column (item 2b): ``mos_nf1`` with a shared
+       side (two fingers on one net in three columns, not four), ``mos_nf1`` and
+       ``mos_nf2_split`` with gate contacts on the gate line, 0.51 um apart, and ``mos_nf2_split``
+       (two gates of their own over one middle contact). The builder refuses a pair of templates
+       that cannot meet. The latch, the driver and the flop are then drawn on them (items 3b to 3d).
+     - Every ordered pair that the builder accepts stands in ``dhs_mos_pairs``, which passes
+       ``signoff``'s drc, lvs, pex and lef and its drive rows (clean-clone CI run at 05bb403,
+       ``reports/ci-time.md``). The count on the new templates (``reports/columns.md``,
+       ``make columns``): the latch 18 X (its lower bound, so exact), the 46-device flop 21 X found
+       (lower bound 18 X), both unrouted.
    * - B5
      - With both reset copies low, D = 1 and the clock low, the extracted flop drew 188 uA from VDD
        at tt, because each clear PMOS holds its master node high against the open transmission
@@ -369,3 +377,31 @@ names the item of the architecture, section 14, that builds its test, and that p
      - None yet. Cutting S0 and S2 off from their ring PMOS while the slave is open, as the master
        does, would remove the fight.
      - ``reports/dffr-transfer.md``. Minimum pulse width comes with the Liberty of item 4.
+   * - T1
+     - The clock driver's draft device list (``benches/columns/dhs_clkdrv_sp.cdl``, drivers of about
+       a kit ``inv_2``) splits into 208 fingers of at most 0.70 um (NMOS) and 0.97 um (PMOS), so it
+       cannot fit its 31 X budget. Its device count alone gives at least 55 X, and the count found
+       59 X.
+     - medium
+     - None yet. Item 3b sizes the driver for the peak. At the counted widths the bank comes to
+       59 + 18 + 2 × 2 + 8 × 21 = 249 X, under the 259 X that its locked area allows, so the split
+       between the cells moves before the locked goal does.
+     - ``reports/columns.md``. ``plan:budget:dhs_clkdrv_sp`` stands in ``signoff/pending``.
+   * - T2
+     - ``mos_tap`` in a 0.30 um row drew 0.09 um² of Activ (Act.d asks 0.122), and in an NMOS row
+       its pSD island was 0.13 um² (pSD.k 0.25) and 0.27 um from the ptap band's pSD (pSD.b 0.31).
+       No cell used the template, so no check had judged it.
+     - low
+     - The tap widens its Activ to Act.d's area, and in an NMOS row its pSD runs down to the rail
+       line, where it joins the band's.
+     - ``signoff``'s drc of ``dhs_mos_pairs``, which holds the tap at both widths of both rows.
+   * - T3
+     - Where a finger shares a narrower neighbour's contact column, its Activ must run Act.c
+       (0.23 um) beyond its gate. That brought it 0.065 um from the GatPoly of a gate contact on the
+       neighbour's first gate line (Gat.d 0.07, Cnt.e 0.14). A dummy's Metal1 came 0.045 um from a
+       gate contact on a shared side (M1.b 0.18). Both were found by the kit's DRC on the array's
+       first draw.
+     - medium
+     - The builder refuses both pairs by name: each template side states how far its GatPoly,
+       Metal1 and diffusion reach, and abutting sides keep Gat.b, M1.b and Gat.d.
+     - ``tests/test_grid.py``, ``tests/test_primitives.py``, and the drc of ``dhs_mos_pairs``.

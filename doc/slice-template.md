@@ -3,8 +3,9 @@
 The numbers of every slice, fixed against the kit's KLayout DRC deck (main and extra rules) for
 what `dhs_endtap` draws; rule values are the deck's own (its JSON value file), read by name in
 `dhs/tech.py`. Source: `dhs/slice_template.py` (`SliceTemplate`), `dhs/slice.py`, `dhs/primitives.py`, `dhs/grid.py`, `tech/sg13g2.yaml`.
-`dhs_endtap`, `dhs_latch_dice` and `dhs_dffr_dice` are drawn to it and pass the drc, lvs, pex and
-lef checks of `signoff run signoff/dhs.toml` (run of 2026-12-19 by `.ci/run`).
+`dhs_endtap`, `dhs_latch_dice`, `dhs_dffr_dice` and the template array `dhs_mos_pairs` are drawn to it
+and pass the drc, lvs, pex and lef checks of `signoff run signoff/dhs.toml` (a clean-clone `.ci/run`
+at commit 05bb403, 2026-12-20).
 
 All figures in um. Y is measured from the slice's bottom edge.
 
@@ -151,8 +152,11 @@ VDD (rows `mos_pairs_drive_low`, `mos_pairs_drive_high`, `mos_pairs_nets`).
   bands, node i's NMOS and PMOS in band i, at least 2.0 between bands, with inverters and access
   devices in the gaps. `dhs_dffr_dice` keeps like-valued PMOS drains at least five columns apart across the
   band (below).
-- Column budget at 7.56 height: `dhs_dffr_dice` ≤ 27 X (104.1 um²), `dhs_latch_dice` ≤ 19 X,
-  `dhs_clkdrv_sp` ≤ 18 X, `dhs_endtap` ≤ 2 X. `dhs_bank8` is then 257 X = 990.9 um².
+- Column budget at 7.56 height (architecture section 2): `dhs_clkdrv_sp` ≤ 31 X, `dhs_latch_dice`
+  ≤ 19 X, `dhs_endtap` 2 X, `dhs_dffr_dice` ≤ 25 X (96.4 um²). `dhs_bank8` is then 254 X =
+  979.3 um², under the 259 X that its locked 1000 um² allows. On the shared-column templates the
+  latch counts to 18 X, the 46-device flop to 21 X and the clock driver's draft device list to
+  59 X, unrouted (`reports/columns.md`, `make columns`).
 
 | cell | width | area (signoff figure) |
 |---|---|---|
