@@ -184,16 +184,14 @@ def row_devices(kind: str, seq, prefix: str) -> list[tuple]:
         if left is not None and before is not None and before_role == left_edge.role == "contact":
             nets.join(before, left)
         for i in waiting:
-            out[i] = tuple(left if n == "right" else n for n in out[i])
+            out[i] = tuple(left if n == "right" else n for n in out[i][:3]) + out[i][3:]
         waiting = []
+        width = dict(v[1])["w"]
         for dev in devs:
             if "right" in dev:
                 waiting.append(len(out))
-            out.append(dev)
+            out.append(dev + (width,))
         before, before_role = right, right_edge.role
-        widths = dict(v[1])
-        for i in range(len(out) - len(devs), len(out)):
-            out[i] = out[i] + (widths["w"],) if len(out[i]) == 3 else out[i]
     return [tuple(nets.find(n) for n in dev[:3]) + (dev[3],) for dev in out]
 
 
@@ -247,26 +245,27 @@ def grow_metal(s: Slice, v, x: int, rail: int, mirror: bool):
     sense = -1 if mirror else 1
     n = um(w)
     m1b, cnt = t.rule_dbu("M1.b"), t.rule_dbu("Cnt.a")
-    rail_half = um(s.t.vss_rail) if kind == "nmos" else um(s.t.vdd_rail) // 2
+    rail_edge = um(s.t.vss_rail) if kind == "nmos" else um(s.t.vdd_rail) // 2
     py = primitives.pad_y(kind, n)
-    low = rail_half + m1b
-    high = min(primitives.pad_y(kind, um(v)) for v in WIDTHS[kind]) - cnt // 2 - m1b
+    low = rail_edge + m1b
+    high = min(primitives.pad_y(kind, um(width)) for width in WIDTHS[kind]) - cnt // 2 - m1b
     span = snap(round(t.rule("M1.d") * 1e6) / (2 * (cnt // 2 + t.rule_dbu("M1.c1"))))
-    columns_, roles, gates = primitives.MOS_TEMPLATES[name].plan(params)
-    if name == "mos_nf1":
-        contacted = [0] if "shared" in roles else ([1, 2] if roles[0] == "open" else [0, 1])
-    else:
-        contacted = {"mos_nf2": [0, 1, 2], "mos_nf2_split": [0, 1, 2], "mos_stack": [0, 2],
-                     "mos_dummy": [], "mos_tap": [1]}[name]
+    _, roles, gates = primitives.MOS_TEMPLATES[name].plan(params)
+    strip = sorted((rail + sense * low, rail + sense * high))
+
+    # Source/drain columns; the tap's contacts lie on its middle line
     if name == "mos_tap":
-        cx = x + s.x
-        ys = sorted((rail + sense * low, rail + sense * high))
-        s.b.rect("Metal1.drawing", cx - cnt // 2, ys[0], cx + cnt // 2, ys[1])
-        return
-    for col in contacted:
-        cx = x + s.column_x(col)
-        ys = sorted((rail + sense * low, rail + sense * high))
-        s.b.rect("Metal1.drawing", cx - cnt // 2, ys[0], cx + cnt // 2, ys[1])
+        centres = [x + s.x]
+    elif name == "mos_nf1":
+        cols = [0] if "shared" in roles else ([1, 2] if roles[0] == "open" else [0, 1])
+        centres = [x + s.column_x(col) for col in cols]
+    else:
+        cols = {"mos_nf2": [0, 1, 2], "mos_nf2_split": [0, 1, 2], "mos_stack": [0, 2], "mos_dummy": []}[name]
+        centres = [x + s.column_x(col) for col in cols]
+    for cx in centres:
+        s.b.rect("Metal1.drawing", cx - cnt // 2, strip[0], cx + cnt // 2, strip[1])
+
+    # Gate contacts
     half = cnt // 2 + t.rule_dbu("M1.c1")
     for _, px in gates:
         ys = sorted((rail + sense * (py - cnt // 2), rail + sense * (py - cnt // 2 + span)))
