@@ -433,8 +433,8 @@ class MosNf1(_MosPrimitive):
     """One finger. Its gate contact sits over the source/drain column on the gate's side (reach 1),
     over an extra empty column beyond it (reach 2), or on the gate line itself (centre). A shared
     side has no column of its own: the gate lies on that side, and the diffusion runs on into the
-    neighbour's contact column by Act.c beyond the gate, which keeps a step between two widths there
-    Act.c from this gate and Gat.d from the neighbour's."""
+    neighbour's contact column by Act.c beyond the gate, so that a step between two finger widths
+    in that column keeps Act.c from this gate."""
     part = "nf1"
     choices = {"gate": ("left", "right", "centre"), "reach": (1, 2),
                "left": ("contact", "shared"), "right": ("contact", "shared")}
