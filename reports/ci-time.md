@@ -1,21 +1,21 @@
-<!-- Copied from build/ci-time.md, which .ci/run generates; this run: a clean clone of main with ../shared beside it, HOME empty, CI=true, under taskset -c 0,1 (D7). The strike table is read from the same run's folders under build/signoff/dhs/spec. -->
+<!-- Copied from build/ci-time.md, which .ci/run generates; this run: a clean clone of main with ../shared beside it, HOME empty, CI=true, under taskset -c 2,3 (two cores of eight, D7). The strike table below is from the earlier run it names. -->
 # CI time, measured on 2 cores
 
-Command: `d=$(mktemp -d); cp -r ../shared $d/shared; git clone -q . $d/p; (cd $d/p && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`.
-Run at commit e9e2aa5 on 2026-12-20. Budget: 60 minutes on 2 cores (D7). Verdict of that run: SIGNOFF OPEN (every failing item pending), exit 0.
+Command: `d=$(mktemp -d); cp -r ../shared $d/shared; git clone -q . $d/p; (cd $d/p && HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run)`.
+Run at commit 6935bef on 2026-12-20. Budget: 60 minutes on 2 cores (D7). Verdict of that run: SIGNOFF OPEN (every failing item pending), exit 0.
 
 | stage | seconds | exit |
 |---|---:|---:|
-| unit-tests | 118 | 0 |
-| build-views | 5 | 0 |
-| signoff-dhs | 411 | 0 |
-| ci total (with installs) | 536 | 0 |
+| unit-tests | 63 | 0 |
+| build-views | 7 | 0 |
+| signoff-dhs | 495 | 0 |
+| ci total (with installs) | 565 | 0 |
 
-Stages: unit-tests is `pytest tests` (367 tests, among them the strike bench on the latch's schematic and on its weak-ring and cut-cross-couple variants); build-views is `make all` (GDS and LEF of dhs_endtap, dhs_latch_dice and dhs_dffr_dice); signoff-dhs is `signoff run signoff/dhs.toml`, whole, with its five fault runs.
+Stages: unit-tests is `pytest tests` (478 tests); build-views is `make all` (GDS and LEF of dhs_endtap, dhs_latch_dice, dhs_dffr_dice and the template array dhs_mos_pairs, and the array's generated schematic); signoff-dhs is `signoff run signoff/dhs.toml`, whole, with its five fault runs. The array (5,424 devices) came in at 05bb403; the run before it, at e9e2aa5, took 536 s in all and 411 s in signoff-dhs.
 
 ## Strike benches inside signoff-dhs
 
-`signoff` runs each bench once a corner, two at a time on 2 cores. Each row is one bench at one corner, from its first deck to its last file.
+Measured in the run at e9e2aa5. `signoff` runs each bench once a corner, two at a time on 2 cores. Each row is one bench at one corner, from its first deck to its last file.
 
 | bench | corner | decks | transients | seconds |
 |---|---|---:|---:|---:|
