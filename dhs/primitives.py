@@ -275,9 +275,6 @@ class _Mos:
             lo, hi = psd_band()
             self.box("pSD.drawing", 0, lo, self.columns * self.x, hi)
 
-    def activ(self, first: int, last: int):
-        self.box("Activ.drawing", first * self.x, self.low, (last + 1) * self.x, self.top)
-
     def activ_x(self, x0: int, x1: int):
         self.box("Activ.drawing", x0, self.low, x1, self.top)
 
@@ -292,9 +289,17 @@ class _Mos:
         cap = t.rule_dbu("M1.c1")
         self.box("Metal1.drawing", cx - cnt // 2, y0 - cap, cx + cnt // 2, y1 + cap)
 
-    def gate(self, boundary: int, pad_col: int):
-        """A gate on the boundary before column `boundary`, its contact pad over column pad_col."""
-        self.gate_at(boundary * self.x, self.centre(pad_col))
+    def core(self, roles: tuple[str, str], gates, contacted: list[int]):
+        """Activ from the first contact column to the last, on past a shared side; the contacts;
+        each gate and its contact pad."""
+        x0 = -shared_reach() if roles[0] == "shared" else contacted[0] * self.x
+        x1 = (self.columns * self.x + shared_reach() if roles[1] == "shared"
+              else (contacted[-1] + 1) * self.x)
+        self.activ_x(x0, x1)
+        for col in contacted:
+            self.contacts(col)
+        for gx, px in gates:
+            self.gate_at(gx, px)
 
     def gate_at(self, gx: int, px: int):
         """A gate on the line x = gx, its contact pad centred at x = px."""
@@ -307,6 +312,11 @@ class _Mos:
         cnt, cap = t.rule_dbu("Cnt.a"), t.rule_dbu("M1.c1")
         self.box("Cont.drawing", px - cnt // 2, py - cnt // 2, px + cnt // 2, py + cnt // 2)
         self.box("Metal1.drawing", px - cnt // 2 - cap, py - cnt // 2, px + cnt // 2 + cap, py + cnt // 2)
+
+
+def shared_reach() -> int:
+    """How far a shared side's Activ runs beyond its gate line: half a gate and Act.c."""
+    return tech().rule_dbu("Gat.a") // 2 + tech().rule_dbu("Act.c")
 
 
 def poly_span(gx: int, px: int) -> tuple[int, int]:
@@ -325,7 +335,7 @@ def side_edges(kind: str, w: int, columns: int, roles: tuple[str, str], gates,
     polys = [poly_span(gx, px) for gx, px in gates]
     pad = t.rule_dbu("Cnt.a") // 2 + t.rule_dbu("M1.c1")
     metals = [(px - pad, px + pad) for _, px in gates] + ([metal] if metal else [])
-    reach = t.rule_dbu("Gat.a") // 2 + t.rule_dbu("Act.c")
+    reach = shared_reach()
     rules = dict(poly_space=t.rule_dbu("Gat.b"), metal_space=t.rule_dbu("M1.b"),
                  activ_space=t.rule_dbu("Gat.d"))
 
@@ -367,15 +377,26 @@ class _MosPrimitive(db.PCellDeclarationHelper):
                                     f"{', '.join(map(str, allowed))} are templates")
 
     @classmethod
-    def plan(cls, params: dict) -> tuple[int, tuple[str, str], list[tuple[int, int]]]:
-        """Columns, side roles and (gate x, pad x) of each gate."""
-        return 1, ("open", "open"), []
+    def plan(cls, params: dict) -> tuple[int, tuple[str, str], list[tuple[int, int]], list[int]]:
+        """Columns, side roles, (gate x, pad x) of each gate, and the contacted columns."""
+        return 1, ("open", "open"), [], []
+
+    @classmethod
+    def metal_span(cls, params: dict) -> tuple[int, int] | None:
+        """x range of Metal1 of its own, besides the gate contacts, that rises to their height."""
+        return None
 
     @classmethod
     def edges(cls, params: dict) -> tuple[Edge, Edge]:
         kind, w = params.get("kind", "nmos"), round(params.get("w", 0.3) * 1000)
-        columns, roles, gates = cls.plan(params)
-        return side_edges(kind, w, columns, roles, gates)
+        columns, roles, gates, _ = cls.plan(params)
+        return side_edges(kind, w, columns, roles, gates, cls.metal_span(params))
+
+    def draw_plan(self, params: dict) -> _Mos:
+        columns, roles, gates, contacted = self.plan(dict(params, kind=self.kind, w=self.w))
+        m = self.shapes(columns)
+        m.core(roles, gates, contacted)
+        return m
 
 
 class MosBoundary(_MosPrimitive):
@@ -423,7 +444,7 @@ class MosSpace(_MosPrimitive):
 
     @classmethod
     def plan(cls, params):
-        return params.get("n", 1), ("open", "open"), []
+        return params.get("n", 1), ("open", "open"), [], []
 
     def produce_impl(self):
         self.shapes(self.n)
@@ -469,35 +490,18 @@ class MosNf1(_MosPrimitive):
         gate, reach = params.get("gate", "left"), params.get("reach", 1)
         left, right = params.get("left", "contact"), params.get("right", "contact")
         if left == "shared":
-            return 1, ("shared", "contact"), [(0, x // 2 if gate == "right" else 0)]
+            return 1, ("shared", "contact"), [(0, x // 2 if gate == "right" else 0)], [0]
         if right == "shared":
-            return 1, ("contact", "shared"), [(x, x // 2 if gate == "left" else x)]
+            return 1, ("contact", "shared"), [(x, x // 2 if gate == "left" else x)], [0]
         if reach == 2:
             if gate == "left":
-                return 3, ("open", "contact"), [(2 * x, x // 2)]
-            return 3, ("contact", "open"), [(x, 5 * x // 2)]
+                return 3, ("open", "contact"), [(2 * x, x // 2)], [1, 2]
+            return 3, ("contact", "open"), [(x, 5 * x // 2)], [0, 1]
         pad = {"left": x // 2, "right": 3 * x // 2, "centre": x}[gate]
-        return 2, ("contact", "contact"), [(x, pad)]
+        return 2, ("contact", "contact"), [(x, pad)], [0, 1]
 
     def produce_impl(self):
-        params = {"gate": self.gate, "reach": self.reach, "left": self.left, "right": self.right}
-        columns, roles, gates = self.plan(params)
-        m = self.shapes(columns)
-        x = m.x
-        reach = m.t.rule_dbu("Gat.a") // 2 + m.t.rule_dbu("Act.c")
-        if roles[0] == "shared":
-            m.activ_x(-reach, x)
-            m.contacts(0)
-        elif roles[1] == "shared":
-            m.activ_x(0, x + reach)
-            m.contacts(0)
-        else:
-            first = 1 if roles[0] == "open" else 0
-            m.activ(first, first + 1)
-            m.contacts(first)
-            m.contacts(first + 1)
-        for gx, px in gates:
-            m.gate_at(gx, px)
+        self.draw_plan({"gate": self.gate, "reach": self.reach, "left": self.left, "right": self.right})
 
 
 class MosNf2(_MosPrimitive):
@@ -507,20 +511,10 @@ class MosNf2(_MosPrimitive):
     @classmethod
     def plan(cls, params):
         x = _xy()[0]
-        return 3, ("contact", "contact"), [(x, 3 * x // 2), (2 * x, 3 * x // 2)]
+        return 3, ("contact", "contact"), [(x, 3 * x // 2), (2 * x, 3 * x // 2)], [0, 1, 2]
 
     def produce_impl(self):
-        self.draw(self)
-
-    @staticmethod
-    def draw(declaration) -> "_Mos":
-        m = declaration.shapes(3)
-        m.activ(0, 2)
-        for col in range(3):
-            m.contacts(col)
-        m.gate(1, 1)
-        m.gate(2, 1)
-        return m
+        self.draw_plan({})
 
 
 class MosNf2Split(_MosPrimitive):
@@ -538,17 +532,11 @@ class MosNf2Split(_MosPrimitive):
     def plan(cls, params):
         x = _xy()[0]
         if params.get("pads", "outer") == "outer":
-            return 3, ("contact", "contact"), [(x, x // 2), (2 * x, 5 * x // 2)]
-        return 3, ("contact", "contact"), [(x, x), (2 * x, 2 * x)]
+            return 3, ("contact", "contact"), [(x, x // 2), (2 * x, 5 * x // 2)], [0, 1, 2]
+        return 3, ("contact", "contact"), [(x, x), (2 * x, 2 * x)], [0, 1, 2]
 
     def produce_impl(self):
-        columns, _, gates = self.plan({"pads": self.pads})
-        m = self.shapes(columns)
-        m.activ(0, 2)
-        for col in range(3):
-            m.contacts(col)
-        for gx, px in gates:
-            m.gate_at(gx, px)
+        self.draw_plan({"pads": self.pads})
 
 
 class MosStack(_MosPrimitive):
@@ -558,15 +546,10 @@ class MosStack(_MosPrimitive):
     @classmethod
     def plan(cls, params):
         x = _xy()[0]
-        return 3, ("contact", "contact"), [(x, x // 2), (2 * x, 5 * x // 2)]
+        return 3, ("contact", "contact"), [(x, x // 2), (2 * x, 5 * x // 2)], [0, 2]
 
     def produce_impl(self):
-        m = self.shapes(3)
-        m.activ(0, 2)
-        m.contacts(0)
-        m.contacts(2)
-        m.gate(1, 0)
-        m.gate(2, 2)
+        self.draw_plan({})
 
 
 class MosDummy(_MosPrimitive):
@@ -578,17 +561,15 @@ class MosDummy(_MosPrimitive):
         return MosNf2.plan(params)
 
     @classmethod
-    def edges(cls, params):
-        kind, w = params.get("kind", "nmos"), round(params.get("w", 0.3) * 1000)
-        columns, roles, gates = cls.plan(params)
+    def metal_span(cls, params):
         x, half = _xy()[0], tech().rule_dbu("Cnt.a") // 2
-        return side_edges(kind, w, columns, roles, gates, (x // 2 - half, 5 * x // 2 + half))
+        return x // 2 - half, 5 * x // 2 + half
 
     def produce_impl(self):
-        m = MosNf2.draw(self)
-        py = pad_y(self.kind, m.w)
+        m = self.draw_plan({})
+        x0, x1 = self.metal_span({})
         half = m.t.rule_dbu("Cnt.a") // 2
-        m.box("Metal1.drawing", m.centre(0) - half, m.low, m.centre(2) + half, py + half)
+        m.box("Metal1.drawing", x0, m.low, x1, pad_y(self.kind, m.w) + half)
 
 
 class MosTap(_MosPrimitive):
@@ -599,7 +580,7 @@ class MosTap(_MosPrimitive):
 
     @classmethod
     def plan(cls, params):
-        return 2, ("open", "open"), []
+        return 2, ("open", "open"), [], []
 
     def produce_impl(self):
         m = _Mos(self.cell, self.kind, check_width(f"{self.kind}_tap", self.kind, self.w), 2)

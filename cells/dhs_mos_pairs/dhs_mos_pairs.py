@@ -250,18 +250,11 @@ def grow_metal(s: Slice, v, x: int, rail: int, mirror: bool):
     low = rail_edge + m1b
     high = min(primitives.pad_y(kind, um(width)) for width in WIDTHS[kind]) - cnt // 2 - m1b
     span = snap(round(t.rule("M1.d") * 1e6) / (2 * (cnt // 2 + t.rule_dbu("M1.c1"))))
-    _, roles, gates = primitives.MOS_TEMPLATES[name].plan(params)
+    _, _, gates, contacted = primitives.MOS_TEMPLATES[name].plan(params)
     strip = sorted((rail + sense * low, rail + sense * high))
 
     # Source/drain columns; the tap's contacts lie on its middle line
-    if name == "mos_tap":
-        centres = [x + s.x]
-    elif name == "mos_nf1":
-        cols = [0] if "shared" in roles else ([1, 2] if roles[0] == "open" else [0, 1])
-        centres = [x + s.column_x(col) for col in cols]
-    else:
-        cols = {"mos_nf2": [0, 1, 2], "mos_nf2_split": [0, 1, 2], "mos_stack": [0, 2], "mos_dummy": []}[name]
-        centres = [x + s.column_x(col) for col in cols]
+    centres = [x + s.x] if name == "mos_tap" else [x + s.column_x(col) for col in contacted]
     for cx in centres:
         s.b.rect("Metal1.drawing", cx - cnt // 2, strip[0], cx + cnt // 2, strip[1])
 
