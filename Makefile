@@ -1,6 +1,6 @@
 # dataholdslice library build
 PYTHON ?= python3
-CELLS  := dhs_endtap dhs_latch_dice dhs_dffr_dice dhs_mos_pairs
+CELLS  := dhs_endtap dhs_latch_dice dhs_dffr_dice dhs_clkdrv_sp dhs_mos_pairs
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef)
 CDL    := build/cdl/dhs_mos_pairs.cdl
@@ -9,7 +9,7 @@ STAGE  := bash .ci/stage
 
 STRUCK := dhs_latch_dice dhs_dffr_dice sg13g2_dfrbp_1
 
-.PHONY: all deps gds lef cdl publish hardening columns test unit signoff clean
+.PHONY: all deps gds lef cdl publish hardening columns clock-driver test unit signoff clean
 all: deps gds lef cdl
 
 deps: build/.deps
@@ -48,6 +48,11 @@ hardening: gds
 # Column count of latch, flop and clock driver on the MOS templates: reports/columns.md
 columns:
 	$(PYTHON) benches/columns.py
+
+# Clock driver study: the schematic driver with eight extracted flops, reports/clock-driver.md
+clock-driver: gds
+	signoff extract signoff/dhs.toml dhs_dffr_dice
+	$(PYTHON) benches/clock_driver_study.py
 
 unit: deps
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q tests

@@ -299,7 +299,16 @@ class _Mos:
         for col in contacted:
             self.contacts(col)
         for gx, px in gates:
-            self.gate_at(gx, px)
+            if px is None:
+                self.bare_gate(gx)
+            else:
+                self.gate_at(gx, px)
+
+    def bare_gate(self, gx: int):
+        """A gate on the line x = gx without a contact: GatPoly capping the Activ by Gat.c on both
+        sides, for a cell that joins its gates with GatPoly of its own."""
+        half, cap = self.t.rule_dbu("Gat.a") // 2, self.t.rule_dbu("Gat.c")
+        self.box("GatPoly.drawing", gx - half, self.low - cap, gx + half, self.top + cap)
 
     def gate_at(self, gx: int, px: int):
         """A gate on the line x = gx, its contact pad centred at x = px."""
@@ -332,9 +341,10 @@ def side_edges(kind: str, w: int, columns: int, roles: tuple[str, str], gates,
     t = tech()
     x = _xy()[0]
     width = columns * x
-    polys = [poly_span(gx, px) for gx, px in gates]
+    half = t.rule_dbu("Gat.a") // 2
+    polys = [poly_span(gx, px) if px is not None else (gx - half, gx + half) for gx, px in gates]
     pad = t.rule_dbu("Cnt.a") // 2 + t.rule_dbu("M1.c1")
-    metals = [(px - pad, px + pad) for _, px in gates] + ([metal] if metal else [])
+    metals = [(px - pad, px + pad) for _, px in gates if px is not None] + ([metal] if metal else [])
     reach = shared_reach()
     rules = dict(poly_space=t.rule_dbu("Gat.b"), metal_space=t.rule_dbu("M1.b"),
                  activ_space=t.rule_dbu("Gat.d"))
@@ -455,15 +465,16 @@ class MosNf1(_MosPrimitive):
     over an extra empty column beyond it (reach 2), or on the gate line itself (centre). A shared
     side has no column of its own: the gate lies on that side, and the diffusion runs on into the
     neighbour's contact column by Act.c beyond the gate, so that a step between two finger widths
-    in that column keeps Act.c from this gate."""
+    in that column keeps Act.c from this gate. A gate "none" has no contact: the cell joins it
+    with GatPoly of its own."""
     part = "nf1"
-    choices = {"gate": ("left", "right", "centre"), "reach": (1, 2),
+    choices = {"gate": ("left", "right", "centre", "none"), "reach": (1, 2),
                "left": ("contact", "shared"), "right": ("contact", "shared")}
 
     def __init__(self):
         super().__init__()
-        self.param("gate", self.TypeString, "gate contact: left, right or centre", default="left",
-                   choices=[["left", "left"], ["right", "right"], ["centre", "centre"]])
+        self.param("gate", self.TypeString, "gate contact: left, right, centre or none", default="left",
+                   choices=[["left", "left"], ["right", "right"], ["centre", "centre"], ["none", "none"]])
         self.param("reach", self.TypeInt, "gate contact 1 or 2 columns from the gate", default=1)
         self.param("left", self.TypeString, "left side: contact or shared", default="contact",
                    choices=[["contact", "contact"], ["shared", "shared"]])
@@ -477,7 +488,7 @@ class MosNf1(_MosPrimitive):
         left, right = params.get("left", "contact"), params.get("right", "contact")
         if left == right == "shared":
             raise TemplateError(f"template {name}: one finger cannot share both its edge columns")
-        if reach == 2 and (gate == "centre" or "shared" in (left, right)):
+        if reach == 2 and (gate in ("centre", "none") or "shared" in (left, right)):
             raise TemplateError(f"template {name}: reach 2 takes a left or right gate contact and "
                                 f"no shared edge")
         if (left == "shared" and gate == "left") or (right == "shared" and gate == "right"):
@@ -490,14 +501,16 @@ class MosNf1(_MosPrimitive):
         gate, reach = params.get("gate", "left"), params.get("reach", 1)
         left, right = params.get("left", "contact"), params.get("right", "contact")
         if left == "shared":
-            return 1, ("shared", "contact"), [(0, x // 2 if gate == "right" else 0)], [0]
+            pad = None if gate == "none" else x // 2 if gate == "right" else 0
+            return 1, ("shared", "contact"), [(0, pad)], [0]
         if right == "shared":
-            return 1, ("contact", "shared"), [(x, x // 2 if gate == "left" else x)], [0]
+            pad = None if gate == "none" else x // 2 if gate == "left" else x
+            return 1, ("contact", "shared"), [(x, pad)], [0]
         if reach == 2:
             if gate == "left":
                 return 3, ("open", "contact"), [(2 * x, x // 2)], [1, 2]
             return 3, ("contact", "open"), [(x, 5 * x // 2)], [0, 1]
-        pad = {"left": x // 2, "right": 3 * x // 2, "centre": x}[gate]
+        pad = {"left": x // 2, "right": 3 * x // 2, "centre": x, "none": None}[gate]
         return 2, ("contact", "contact"), [(x, pad)], [0, 1]
 
     def produce_impl(self):
