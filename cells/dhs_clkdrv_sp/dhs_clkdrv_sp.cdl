@@ -31,7 +31,7 @@ MNPA0 N0 G0_N VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 MNPB0 N0 E0 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 MA0N A0 N0 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MA0P A0 N0 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
-* delay: X0 follows N0 three stages after A0, AD0 follows A0
+* delay: X0 follows N0 three stages after A0, AD0 follows A0, ADN0 is its complement
 MD00N D00 A0 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MD00P D00 A0 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 MD10N D10 D00 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
@@ -40,13 +40,15 @@ MX0N X0 D10 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MX0P X0 D10 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MAD0N AD0 X0 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MAD0P AD0 X0 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
-* window: SB0 = !(A0.X0 + N0.AD0) is low while AD0 lags A0; S0 = !SB0
+MADN0N ADN0 AD0 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MADN0P ADN0 AD0 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+* window: SB0 = !(A0.ADN0 + N0.AD0) is low from an edge of A0 until AD0 has followed; S0 = !SB0
 MWNA0 SB0 A0 WA0 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
-MWNB0 WA0 X0 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
+MWNB0 WA0 ADN0 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MWNC0 SB0 N0 WB0 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MWND0 WB0 AD0 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MWPA0 SB0 A0 WC0 VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
-MWPB0 SB0 X0 WC0 VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
+MWPB0 SB0 ADN0 WC0 VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MWPC0 WC0 N0 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MWPD0 WC0 AD0 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MS0N S0 SB0 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
@@ -88,7 +90,7 @@ MNPA1 N1 G1_N VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 MNPB1 N1 E1 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 MA1N A1 N1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MA1P A1 N1 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
-* delay: X1 follows N1 three stages after A1, AD1 follows A1
+* delay: X1 follows N1 three stages after A1, AD1 follows A1, ADN1 is its complement
 MD01N D01 A1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MD01P D01 A1 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 MD11N D11 D01 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
@@ -97,13 +99,15 @@ MX1N X1 D11 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MX1P X1 D11 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MAD1N AD1 X1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MAD1P AD1 X1 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
-* window: SB1 = !(A1.X1 + N1.AD1) is low while AD1 lags A1; S1 = !SB1
+MADN1N ADN1 AD1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MADN1P ADN1 AD1 VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+* window: SB1 = !(A1.ADN1 + N1.AD1) is low from an edge of A1 until AD1 has followed; S1 = !SB1
 MWNA1 SB1 A1 WA1 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
-MWNB1 WA1 X1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
+MWNB1 WA1 ADN1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MWNC1 SB1 N1 WB1 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MWND1 WB1 AD1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MWPA1 SB1 A1 WC1 VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
-MWPB1 SB1 X1 WC1 VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
+MWPB1 SB1 ADN1 WC1 VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MWPC1 WC1 N1 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MWPD1 WC1 AD1 VDD VDD sg13_lv_pmos m=1 w=1.48u l=130.00n ng=2
 MS1N S1 SB1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2

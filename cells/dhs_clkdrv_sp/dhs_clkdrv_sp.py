@@ -63,7 +63,8 @@ LOWER_DEVICES = (chain(2, 3)        # X and D10 inverters: VSS X VSS D10
                  + chain(7, 3)      # S and D00 inverters: VSS S VSS D00
                  + chain(13, 2)     # G0 and G0_N inverters: G0 VSS G0N
                  + chain(17, 2)     # AD inverter: VSS AD VSS
-                 + chain(21, 3))    # NAND and A inverter: N0/VDD NA/N0 VSS/VDD A0
+                 + chain(21, 3)     # NAND and A inverter: N0/VDD NA/N0 VSS/VDD A0
+                 + chain(28, 1))    # ADN inverter: VSS ADN
 # C-element and E inverter in the upper half: E0 VSS CB VSS CA EB CB
 CELEMENT = chain(30, 6, rows=UPPER, widths=(CEL_P, CEL_N))
 DEVICES = DRIVER + WINDOW + LOWER_DEVICES + CELEMENT
@@ -326,13 +327,11 @@ class Driver:
         self.hline(cp, 14, g(21) - 130, c(22) + 145)
         self.via1(cp, 22, 14)
 
-        # X from Metal3 track 12 on column 29, A0 from below on column 23
+        # ADN from below on column 29, A0 from below on column 23
         for gate in (25, 28):
             self.pad(cp, g(gate), 13)
         self.hline(cp, 13, g(25) - 130, c(29) + 145)
         self.via1(cp, 29, 13)
-        self.m2(cp, 29, 12, 13)
-        self.via2(cp, 29, 12)
         self.comb(cp, "up", LOGIC_P, 26, 27)
         self.pad(cp, g(26), 14)
         self.hline(cp, 14, c(23) - 145, g(26) + 130)
@@ -354,20 +353,18 @@ class Driver:
         self.m3(cp, 15, 19, 21)
         self.m3(cp, 15, 25, 27)
         self.m3(cp, 13, 12, 27)
-        self.m3(cp, 12, 3, 29)
-        self.via2(cp, 3, 12)
 
     # ---- lower half: delay chain, inverters, NAND
     def logic(self, cp):
         g, c = self.gx, self.cx
         wn, wp = LOGIC_N, LOGIC_P
-        for col in (2, 4, 7, 9, 14, 17, 19, 23):
+        for col in (2, 4, 7, 9, 14, 17, 19, 23, 28):
             self.source(cp, "n", col, wn)
-        for col in (2, 4, 7, 9, 14, 17, 19, 21, 23):
+        for col in (2, 4, 7, 9, 14, 17, 19, 21, 23, 28):
             self.source(cp, "p", col, wp)
-        for gate in (3, 4, 5, 8, 9, 10, 14, 15, 18, 19, 22, 23, 24):
+        for gate in (3, 4, 5, 8, 9, 10, 14, 15, 18, 19, 22, 23, 24, 29):
             self.bridge(cp, gate, "lower", wn, wp)
-        for col in (3, 5, 8, 10, 13, 15, 18, 24):
+        for col in (3, 5, 8, 10, 13, 15, 18, 24, 29):
             self.drain(cp, "n", col)
             self.drain(cp, "p", col)
 
@@ -409,15 +406,25 @@ class Driver:
         self.via1(cp, 13, 5)
         self.via1(cp, 15, 4)
 
-        # AD inverter's gates from X on track 6
+        # AD inverter's gates from X on track 6, taken down on column 17 to leave the track's
+        # right part to AD
         self.comb(cp, "p", wp, 18, 19)
-        self.pad(cp, g(19), 5, reach=p_comb)
-        self.hline(cp, 5, g(19) - 130, c(19) + 145)
-        self.via1(cp, 19, 5)
-        self.m2(cp, 19, 5, 6)
-        self.via2(cp, 19, 6)
+        self.pad(cp, g(18), 5, reach=p_comb)
+        self.hline(cp, 5, c(17) - 145, g(18) + 130)
+        self.via1(cp, 17, 5)
+        self.m2(cp, 17, 5, 6)
+        self.via2(cp, 17, 6)
         self.via2(cp, 3, 6)
-        self.m3(cp, 6, 3, 19)
+        self.m3(cp, 6, 3, 17)
+
+        # ADN inverter's gate from AD on track 6, down on column 28
+        self.via2(cp, 18, 6)
+        self.m3(cp, 6, 18, 28)
+        self.via2(cp, 28, 6)
+        self.m2(cp, 28, 5, 6)
+        self.via1(cp, 28, 5)
+        self.hline(cp, 5, c(28) - 145, g(29) + 130)
+        self.pad(cp, g(29), 5)
 
         # NAND: G0_N on track 4 from column 15, E0 on track 4 from the right, N0 on track 5
         self.pad(cp, g(22), 4)
@@ -501,7 +508,7 @@ class Driver:
     def crossings(self, cp):
         """Metal2 columns that join the halves."""
         for col, top, bottom in ((3, 13, 2), (8, 13, 2), (12, 14, 4), (18, 13, 2), (22, 14, 5),
-                                 (23, 14, 3)):
+                                 (23, 14, 3), (29, 13, 2)):
             self.m2(cp, col, bottom, top)
 
     # ---- outputs and inputs
