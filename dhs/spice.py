@@ -111,6 +111,17 @@ def run(folder: str | Path, deck: str, name: str = "deck") -> str:
     return done.stdout
 
 
+def commit(root: str | Path) -> str:
+    """The short hash of root's HEAD, marked where tracked files differ from it, for a report's
+    first line; "no commit" outside a git checkout."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
+                           text=True)
+    if done.returncode != 0:
+        return "no commit"
+    return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
+
+
 def bench_env(name: str) -> str:
     """A variable that signoff sets for a command bench; missing or empty is an error."""
     value = os.environ.get(name, "").strip()
