@@ -7,7 +7,6 @@ import multiprocessing
 import pickle
 import re
 import tomllib
-import subprocess
 import sys
 import time
 from array import array
@@ -512,15 +511,6 @@ def race_run(job):
 
 # ---- Report
 
-def commit() -> str:
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True)
-    if done.returncode != 0:
-        return "no commit"
-    return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
-
-
 def variants(corner: str) -> list[Variant]:
     return [Variant(corner, True, 0), Variant(corner, False, 0)] + [
         Variant(corner, True, skew) for skew in SKEWS if skew]
@@ -702,7 +692,7 @@ def skew_summary(results: dict) -> str:
                else "It stays within that limit in every simulated run.")
     return (f"With both copies on the same CLK, the worst crossing skew is {', '.join(parts)}. The locked "
             f"specification row `clock_phase_skew` limits it to {limit:g} ps in magnitude. {verdict} A negative "
-            "skew means that CK_k crosses before CK_k_N. Note that `signoff` judges that row on its own bench, "
+            "skew means that CK_k_N crosses before CK_k. Note that `signoff` judges that row on its own bench, "
             "and these figures come from the driver's schematic.")
 
 
@@ -923,7 +913,7 @@ def main(arguments: list[str]) -> int:
         return 2
 
     began = time.monotonic()
-    stamp = (str(datetime.date.today()), commit())
+    stamp = (str(datetime.date.today()), spice.commit(ROOT))
     jobs = [v for corner in ("ss", "tt", "ff") for v in variants(corner)]
     try:
         spice.check_ports(FLOP, "dhs_dffr_dice", FLOP_PORTS)

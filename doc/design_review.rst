@@ -10,7 +10,8 @@ support the plan and are not sign-off. The review of the bank's budgets (finding
 C1 to C5) came from probes of the landed latch and flop. Every fix is now part of the architecture,
 which names each finding where it applies. Findings F1 to F5 came up while the flip-flop was built,
 from its ngspice runs and from ``signoff``'s checks of its layout. Findings T1 to T3 came up with the
-shared-column templates, from their template array and the column count.
+shared-column templates, from their template array and the column count. Findings K1 to K5 came up
+with the clock driver, from its study and from its bench on the extracted cell.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -149,8 +150,11 @@ names the item of the architecture, section 14, that builds its test, and that p
        inverter). Each copy of ``dhs_clkdrv_sp`` combines them in a C-element ahead of the clock
        AND, so its enable changes only when both agree.
      - ``dhs_latch_dice`` has the two outputs, and its ``logic`` check passes at tt and ss
-       (``signoff run signoff/dhs.toml``, 2026-12-19). The C-element comes with ``dhs_clkdrv_sp`` (item 3b), and the bank
-       strike row ``strike_enable_latch`` (max 0) waits for item 6.
+       (``signoff run signoff/dhs.toml``, 2026-12-19). Each copy of ``dhs_clkdrv_sp`` has its
+       C-element ahead of the NAND, and the extracted driver's ``logic`` check, which holds EN0
+       and EN1 apart with the clock low and high, passes at tt and ss (``signoff run
+       signoff/dhs.toml``, 2026-12-20). The bank strike row ``strike_enable_latch`` (max 0) waits
+       for item 6.
    * - R2
      - A 1000 fC strike on the CK driver raises CK for about 0.15 ns while the bank idles, and
        every slave opens onto a master that holds D. A low pulse on one shared RESET_B clears
@@ -159,8 +163,11 @@ names the item of the architecture, section 14, that builds its test, and that p
      - Clock and reset come in two independently driven copies. Each copy reaches one DICE node,
        not two (copy 0 reaches X0, copy 1 reaches X2), as A1 found. A write or a clear needs both
        copies, and a glitch on one is undone by the other three nodes.
-     - Waits for item 6 (bank bench row ``strike_shared_nets``, max 0, on the cut-down bank),
-       which needs ``dhs_clkdrv_sp`` from item 3b.
+     - ``dhs_clkdrv_sp`` holds two copies that share only the inputs CLK, EN0 and EN1, each with
+       its own CLK stage, C-element, NAND, window and phase drivers (its CDL, and its ``lvs`` in
+       ``signoff run signoff/dhs.toml``, 2026-12-20). ``reports/clock-driver.md`` shows no lost
+       write and no race with 30 ps between the copies at tt, ss and ff on the schematic driver.
+       The bank bench row ``strike_shared_nets`` (max 0, on the cut-down bank) waits for item 6.
    * - R3
      - While CK = 1 the slave is open. A strike on a master node just before CK falls drives two
        like-valued slave nodes wrong together, and the slave closes on them before the master
@@ -206,9 +213,12 @@ names the item of the architecture, section 14, that builds its test, and that p
        other copy's, and the pair lists hold them. The clock driver's copies sit side by side, and
        the block's two reset drivers are placed at least 2.0 um apart.
      - The latch's pair list holds its copy nets Q0/Q1 beside its storage pairs (``make
-       hardening``). Waits for item 3b (the clock driver's copy-net pairs), item 3c (the spacing
-       bench rows over every pair list, copy-net pairs included) and item 12 (the distance between
-       the block's reset drivers).
+       hardening``). ``dhs_clkdrv_sp.pairs`` lists all 27 copy-net pairs of the driver that have
+       diffusion. Its copies sit side by side with three columns between them, and the least
+       distance between the diffusions of a net and its twin is 2.550 um (CB0/CB1 and CD0/CD1),
+       read from ``build/gds/dhs_clkdrv_sp.gds`` by a KLayout net extraction compared with the
+       CDL, on 2026-12-20. The spacing bench rows over every pair list wait for item 3c, and the
+       distance between the block's reset drivers for item 12.
    * - A4
      - The bank strike bench as planned needed about 170 to 180 full-bank transients, which took
        34 to 105 min on 2 cores by itself.
@@ -290,8 +300,12 @@ names the item of the architecture, section 14, that builds its test, and that p
      - high
      - Phase pins are budgeted at 9 fF, and the clock driver recycles charge between CK_k and
        CK_k_N at every edge.
-     - Waits for item 3b (the clock driver's recycling study at tt, ss and ff with skew between
-       the copies), item 3d (``reports/charge.md``) and item 7 (the noise bench).
+     - ``dhs_clkdrv_sp`` recycles through a switch of one NMOS and one PMOS while its drivers let
+       go. ``reports/clock-driver.md`` (``make clock-driver``) gives the charge with and without
+       recycling at tt, ss and ff on the schematic driver. On the extracted driver the ``clkdrv``
+       bench reads 408.7 fC on a rising edge and 443.1 fC on a falling one at tt, against the
+       driver's share of 140 and 119 fC (see K3). The charge study of the bank's parts waits for
+       item 3d (``reports/charge.md``), and the noise bench for item 7.
    * - C2
      - Cutting the slave's ring PMOS (F5) speeds only the write of a 1. For D = 0 the writer pulls
        S0 and S2 up against no fight, so the least clock-high width at ss stayed at 306 ps against
@@ -308,7 +322,8 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The driver is drawn first and its width sets the flop's. The first split is 31 X for the
        driver, 19 X for the latch, 25 X for the flop and 2 × 2 X for the endtaps (254 X).
      - ``signoff``'s area figure of each cell, and the bank's column budget row in
-       ``signoff/pending`` while it is over. Waits for item 3b (the driver's width).
+       ``signoff/pending`` while it is over. The driver is drawn at 79 X (304.59 um², ``signoff
+       run signoff/dhs.toml``, 2026-12-20), so the budget row stands (see K4).
    * - C4
      - The falling edge had no budget. Read edge by edge, the locked rows hold it to 135 fC and
        1.15 mA, and the plan's own shares gave 152 fC.
@@ -405,3 +420,63 @@ names the item of the architecture, section 14, that builds its test, and that p
      - The builder refuses both pairs by name: each template side states how far its GatPoly,
        Metal1 and diffusion reach, and abutting sides keep Gat.b, M1.b and Gat.d.
      - ``tests/test_grid.py``, ``tests/test_primitives.py``, and the drc of ``dhs_mos_pairs``.
+   * - K1
+     - The first window gate of ``dhs_clkdrv_sp``, SB_k = !(A_k.X_k + N_k.AD_k), closed when X_k
+       fell, one stage before AD_k followed. CK_k_N's driver was then enabled for one stage on its
+       old input, so it pushed CK_k_N back towards its old level, drew supply charge and delayed
+       the crossing. The study found it from the waveforms of S_k and the phases.
+     - medium
+     - SB_k = !(A_k.ADN_k + N_k.AD_k) with ADN_k = !AD_k, so the window closes only after both
+       drivers' inputs have settled.
+     - The ``clkdrv`` bench on the extracted driver before and after the change (``signoff run
+       signoff/dhs.toml`` at d17c5fb and at 1300b5b): the rising edge's charge fell from 462.2 to 408.7 fC at tt
+       and from 412.2 to 363.0 fC at ss, and the copy skew from 41 to 21 ps at tt.
+   * - K2
+     - With eight extracted flops as load, the 50 % crossings of CK_k and CK_k_N lie 83.8 ps
+       apart at tt and 119.6 ps at ss on the extracted driver, against the locked 25 ps. The
+       rising edge stays within 31 ps, but the falling edge's gap is bimodal: after the join both
+       phases sit near mid-rail with little slope, so the order of the two crossings follows small
+       differences. With the CK pull-down at 0.40 um instead of 0.50 um (a width change on the
+       extracted netlist, a one-off run that is not kept) the two copies, alike but for their
+       wiring, gave -53 and +55 ps at ss. The gap also follows the data: the eight masters all
+       flip as the clock falls, and the falling edge with D = 1 gives 83 ps at tt and
+       108 to 120 ps at ss, the one with D = 0 gives 27 to 34 ps and 34 to 45 ps (the
+       ``clkdrv`` bench's waveforms in the run at 1300b5b).
+     - high
+     - None yet. A shorter window does not cure it: with the delay line cut to one inverter, the
+       schematic driver with the same load still gave +42 ps at tt with the CK pull-down at
+       0.50 um and -55 ps at 0.40 um (one-off runs that are not kept). That points to the flops'
+       own switching as CK falls, rather than the join, as what decides the order, so the drivers
+       must move the phases through mid-rail faster than the load can push back. The driver draws 0.86 mA at its peak against the bank's
+       1.95 mA, which leaves room for stronger phase drivers, at more columns.
+     - Row ``clock_phase_skew`` in ``signoff/pending``, with the ``clkdrv`` bench's figures.
+   * - K3
+     - The driver with its load draws 408.7 fC from its supply on a rising edge and 443.1 fC on a
+       falling one at tt (extracted), against its share of 140 and 119 fC. The flop's phase pins
+       are about 13.3 fF each, not the 9 fF of the budget, the driver's own wiring is 134 fF
+       (``signoff``'s pex figure), and the join brings the phases only part of the way to
+       mid-rail before the drivers take over.
+     - high
+     - None yet. The flop's redraw (item 3d) lowers the pins, and a narrower driver shortens its
+       wiring.
+     - Rows ``clkdrv_charge_rise`` and ``clkdrv_charge_fall`` in ``signoff/pending``.
+   * - K4
+     - ``dhs_clkdrv_sp`` is drawn at 79 X, against the 31 X of the first split. The upper half of
+       each copy is full at 37 columns, while the lower half uses 29, because the phase tracks of
+       the flop (CK_k on track 5, CK_k_N on track 4) and CLK leave too few Metal3 tracks in the
+       lower half to move a block down. With it the flops have 19.6 X each at the bank's 259 X.
+     - high
+     - None yet. Moving part of each copy into the lower half would bring it to about 65 X, and a
+       driver sized for the redrawn flop's 9 fF pins needs fewer fingers.
+     - ``signoff``'s area figure ``dhs_clkdrv_sp.area_um2`` (304.59 um²), and
+       ``plan:budget:dhs_clkdrv_sp`` in ``signoff/pending``.
+   * - K5
+     - Copy 1 is the mirror image of copy 0, so copy 0's phases cross the whole cell on Metal3 to
+       reach the flops on the right and copy 1's do not. CK0 and CK1 cross 20.6 ps apart at tt and
+       34.9 ps at ss on the extracted driver, beyond the 30 ps between the copies that the study
+       covered.
+     - medium
+     - None yet. Both copies' phases must see the same wiring, for example with each copy in its
+       own half of the cell.
+     - The ``clkdrv`` bench's ``copy_skew_ps`` (``signoff run signoff/dhs.toml`` at 1300b5b), and
+       ``plan:clkdrv:copy_skew`` in ``signoff/pending``.

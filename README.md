@@ -43,7 +43,9 @@ the two set-ups.
 
 `signoff` runs a command bench from the project's root, once per corner, with `SIGNOFF_DIR`,
 `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_VDD` set. The header from `signoff` brings the
-model libraries, `.temp` and `.param vdd`.
+model libraries, `.temp` and `.param vdd`. A deck bench is a plain ngspice deck that instantiates
+cells by name; `signoff` supplies their extracted netlists and runs the deck's `post` script in the
+run folder afterwards.
 
 | bench | cell | prints | what it is |
 |---|---|---|---|
@@ -51,6 +53,7 @@ model libraries, `.temp` and `.param vdd`.
 | `benches/latch_a1.py` | `dhs_latch_dice` | `single_copy_changes`, `both_copy_writes` | the latch holding against D while one G copy alone opens for 1 ns (each copy, both stored values), and while both copies open together |
 | `benches/dffr_a1.py` | `dhs_dffr_dice` | `single_copy_changes`, `both_copy_writes`, `both_reset_clears` | the idle flop with D ≠ Q while one clock copy alone pulses for 150 ps and 1 ns, or one reset copy alone is low for 1 ns (each copy, both stored values), and while both copies write or clear together |
 | `benches/mos_pairs.py SCHEMATIC` | `dhs_mos_pairs` | `drive_ratio_min`, `drive_ratio_max`, `nets_compared`, `nets_missing` | every gate on and the source/drain nets alternately at 0 and VDD, one operating point of the extracted array and one of its schematic; net currents matched by rank, because Magic names the array's nets by place |
+| `benches/clkdrv.sp` with `benches/clkdrv.py` | `dhs_clkdrv_sp` driving eight `dhs_dffr_dice` | `crossing_skew_ps`, `gap_ck0_rise_ps` and the other three gaps, `copy_skew_ps`, `clk_to_ck_ps`, `charge_rise_fc`, `charge_fall_fc`, `peak_rise_ma`, `peak_fall_ma` | a deck bench: the driver with 10 fF of track a phase and 10 fF on each Q, a 5 ns clock with 50 ps ramps; the post script reads the waveforms and gives, for every CLK edge after the first 2 ns, the gap between the 50 % crossings of CK_k_N and CK_k (signed, CK_k_N's less CK_k's), the largest gap between CK0 and CK1, and the driver's own supply charge and peak from 0.1 ns before each edge to 2.3 ns after it |
 | `benches/strike.py CELL` | `dhs_latch_dice`, `dhs_dffr_dice`, the kit's `sg13g2_dfrbp_1` | `single_upsets`, `qcrit_single_min_fC` (the kit's: `qcrit_min_fC`), `pair_upsets`, `sensitive_pairs`, `unlisted_pairs`, `other_upsets`, and for the flop `qcrit_pair_min_fC` and `edge_strike_upsets` | single-event strikes (double exponential, rise 2 ps, fall 50 ps) at 1000 fC on every storage node, every pair of them, the other nodes that touch a ring, and, in the flop, every storage node 0.1 ns before its latch closes; a critical charge by 7-step log bisection where a single node (or a flop's pair) flips |
 
 `make hardening` extracts the struck cells with `signoff extract`, runs the strike bench on them at tt
@@ -63,6 +66,10 @@ it writes.
 `benches/dffr_transfer.py` is a study, not a sign-off bench. It scales the flop's clocked inverters
 and shortens the clock pulse until the slave no longer takes the master's value, on the schematic
 or on a netlist you name, and it wrote `reports/dffr-transfer.md`.
+
+`benches/clock_driver_study.py` (`make clock-driver`) is the study of the clock driver that came
+before its layout: the schematic driver with eight extracted flops at tt, ss and ff, with and
+without recycling and with 30 ps of skew between the copies, written to `reports/clock-driver.md`.
 
 On a missing input, an ngspice error or an output line it cannot read, the bench exits 1 and prints
 no figure. Note that the extracted `dhs_endtap` holds no NWell-to-substrate junction, so

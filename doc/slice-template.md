@@ -5,7 +5,8 @@ what `dhs_endtap` draws; rule values are the deck's own (its JSON value file), r
 `dhs/tech.py`. Source: `dhs/slice_template.py` (`SliceTemplate`), `dhs/slice.py`, `dhs/primitives.py`, `dhs/grid.py`, `tech/sg13g2.yaml`.
 `dhs_endtap`, `dhs_latch_dice`, `dhs_dffr_dice` and the template array `dhs_mos_pairs` are drawn to it
 and pass the drc, lvs, pex and lef checks of `signoff run signoff/dhs.toml` (a clean-clone `.ci/run`
-at commit 05bb403, 2026-12-20).
+at commit 05bb403, 2026-12-20). `dhs_clkdrv_sp` passes the same checks (`signoff run
+signoff/dhs.toml` at commit 1300b5b).
 
 All figures in um. Y is measured from the slice's bottom edge.
 
@@ -104,6 +105,7 @@ where the gate contacts of both rows lie. The upper half places the same primiti
 | `mos_space` | 1, 2 or 4 X | nothing but the row's implant |
 | `mos_nf1` (gate left, right or centre; reach 1 or 2) | 2 or 3 X | one finger between two contact columns |
 | `mos_nf1` with a shared side (left or right) | 1 X | one finger whose gate lies on the shared side, with one contact column of its own |
+| `mos_nf1` with gate `none` | 2 X, or 1 X with a shared side | one finger whose gate has no contact, its GatPoly capping the Activ by Gat.c at both ends; the cell joins such gates with GatPoly of its own |
 | `mos_nf2` | 3 X | two fingers, gates joined over the middle column |
 | `mos_nf2_split` (pads outer or centre) | 3 X | two fingers over a shared middle contact, each gate with its own contact |
 | `mos_stack` | 3 X | two fingers in series, the middle diffusion uncontacted |
@@ -163,6 +165,7 @@ VDD (rows `mos_pairs_drive_low`, `mos_pairs_drive_high`, `mos_pairs_nets`).
 | `dhs_endtap` | 2 X (1.02) | 7.7112 um² |
 | `dhs_latch_dice` | 15 X (7.65) | 57.834 um² |
 | `dhs_dffr_dice` | 30 X (15.30) | 115.67 um² |
+| `dhs_clkdrv_sp` | 79 X (40.29) | 304.59 um² |
 
 ## The DICE latch
 
@@ -260,6 +263,58 @@ The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to ed
 The distances were read from `build/gds/dhs_dffr_dice.gds` at 30 X with the same KLayout net
 extraction as the latch's, on 2026-12-19. At ss the slave of the extracted flop takes a 1 from a
 clock pulse of both copies that lasts 500 ps, and not from one of 300 ps (`reports/dffr-transfer.md`).
+
+## The clock driver
+
+`dhs_clkdrv_sp` holds two copies of one circuit, copy 0 for the nets ending in 0 and copy 1 for
+those ending in 1. They share only CLK, EN0 and EN1. In each copy a CLK input stage gives G_k = !CLK
+and G_k_N = CLK, a C-element gives E_k, which follows EN0 and EN1 when they agree and holds while
+they differ, and a NAND gives N_k = !(CLK & E_k), with A_k its complement. A delay line of three
+inverters gives X_k, three stages behind N_k, and AD_k and ADN_k follow it.
+
+The phase drivers are tri-state inverters, CK_k = !X_k and CK_k_N = !AD_k. They let go while the
+window gate SB_k = !(A_k.ADN_k + N_k.AD_k) is low, that is from an edge of A_k until AD_k has
+followed it, and a switch of one NMOS and one PMOS (on S_k = !SB_k and SB_k) joins CK_k and CK_k_N
+meanwhile. The phase that rises then takes part of its charge from the one that falls, and the
+drivers take the two apart when the window closes.
+
+| devices | NMOS | PMOS | fingers |
+|---|---|---|---|
+| C-element and its output inverter | 0.30 | 0.30 | 1 |
+| CLK stage, NAND, A_k, delay line, ADN_k | 0.50 | 0.74 | 1 |
+| X_k, AD_k, window gate, S_k | 0.50 | 0.74 | 2 |
+| phase drivers (two in series) | 0.50 | 0.97 | 3 |
+| switch | 0.70 | 0.97 | 3 |
+
+The widths are finger widths in um, every gate of length 0.13.
+
+### Floorplan
+
+The copies sit side by side, copy 0 in columns 1 to 37 and copy 1 its mirror image about column
+39, so the cell is 79 X wide. Columns 38 to 40 hold no diffusion, only the input pins. In each copy
+the upper half holds the phase drivers and the switch in one chain (columns 1 to 18), the window
+gate (18 to 28) and the C-element (30 to 36). The lower half holds the delay line, the CLK stage,
+the NAND and the inverters for A_k, AD_k and ADN_k. Every gate is drawn without a contact of its
+own (`mos_nf1` with gate `none`), and the cell joins the gates of a row pair with GatPoly across
+the gap, with combs beside a row and with pads of its own.
+
+| pin | layer | track or column |
+|---|---|---|
+| CK0, CK0_N | Metal3 | tracks 5 and 4, to the right edge |
+| CK1, CK1_N | Metal3 | tracks 13 and 14, to the right edge |
+| G0, G0_N, G1_N, G1 | Metal2 | columns 13, 15, 63 and 65, from the bottom edge |
+| CLK | Metal2 | column 39, from the bottom edge |
+| EN0, EN1 | Metal2 | columns 38 and 40, to the top edge |
+
+The CK tracks are the flop's, so a bank of flops abutted on the right takes the phases straight
+on. Note that copy 0's phases cross the whole cell on Metal3 to reach the right edge, while copy
+1's start near it, so the two copies do not see the same wiring.
+
+Every copy net with diffusion and its twin are listed in `dhs_clkdrv_sp.pairs`. The least distance
+between the two is 2.550 um (CB0 and CB1, CD0 and CD1, the C-element's PMOS stack nodes), and
+ADN0 and ADN1 are 9.690 um apart. The distances were read from `build/gds/dhs_clkdrv_sp.gds` at
+commit 1300b5b by a KLayout net extraction compared with the CDL, with each net's diffusion taken
+as Activ less GatPoly and measured edge to edge.
 
 ## Technology and views
 
