@@ -447,8 +447,11 @@ names the item of the architecture, section 14, that builds its test, and that p
        schematic driver with the same load still gave +42 ps at tt with the CK pull-down at
        0.50 um and -55 ps at 0.40 um (one-off runs that are not kept). That points to the flops'
        own switching as CK falls, rather than the join, as what decides the order, so the drivers
-       must move the phases through mid-rail faster than the load can push back. The driver draws 0.86 mA at its peak against the bank's
-       1.95 mA, which leaves room for stronger phase drivers, at more columns.
+       must move the phases through mid-rail faster than the load can push back. Stronger drivers
+       alone made it worse (5 and 6 fingers a stack: worst gaps of 55 to 117 ps, also one-off
+       runs), because their gates slow S_k and SB_k, and S_k follows SB_k by one inverter. The
+       pull-up and pull-down enables must switch together first. The driver draws 0.86 mA at its
+       peak against the bank's 1.95 mA, which leaves room for stronger drivers after that.
      - Row ``clock_phase_skew`` in ``signoff/pending``, with the ``clkdrv`` bench's figures.
    * - K3
      - The driver with its load draws 408.7 fC from its supply on a rising edge and 443.1 fC on a

@@ -1,17 +1,17 @@
-<!-- Copied from build/ci-time.md, which .ci/run generates; this run: a clean clone of main with ../shared beside it, HOME empty, CI=true, under taskset -c 2,3 (two cores of eight, D7). The strike table below is from the earlier run it names. -->
+<!-- Copied from build/ci-time.md, which .ci/run generates; this run: a clean clone of main with ../shared beside it, HOME empty, CI=true, under taskset -c 0,1 (two cores of eight, D7). The strike table below is from the earlier run it names. -->
 # CI time, measured on 2 cores
 
-Command: `d=$(mktemp -d); cp -r ../shared $d/shared; git clone -q . $d/p; (cd $d/p && HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run)`.
-Run at commit 6935bef on 2026-12-20. Budget: 60 minutes on 2 cores (D7). Verdict of that run: SIGNOFF OPEN (every failing item pending), exit 0.
+Command: `d=$(mktemp -d); cp -r ../shared $d/shared; git clone -q . $d/p; (cd $d/p && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`.
+Run at commit fff4a46 on 2026-12-20. Budget: 60 minutes on 2 cores (D7). Verdict of that run: SIGNOFF OPEN (every failing item pending), exit 0. The clock driver study (`make clock-driver`) ran on cores 2 to 5 of the same machine meanwhile.
 
 | stage | seconds | exit |
 |---|---:|---:|
-| unit-tests | 63 | 0 |
-| build-views | 7 | 0 |
-| signoff-dhs | 495 | 0 |
-| ci total (with installs) | 565 | 0 |
+| unit-tests | 107 | 0 |
+| build-views | 14 | 0 |
+| signoff-dhs | 974 | 0 |
+| ci total (with installs) | 1096 | 0 |
 
-Stages: unit-tests is `pytest tests` (478 tests); build-views is `make all` (GDS and LEF of dhs_endtap, dhs_latch_dice, dhs_dffr_dice and the template array dhs_mos_pairs, and the array's generated schematic); signoff-dhs is `signoff run signoff/dhs.toml`, whole, with its five fault runs. The array (5,424 devices) came in at 05bb403; the run before it, at e9e2aa5, took 536 s in all and 411 s in signoff-dhs.
+Stages: unit-tests is `pytest tests` (511 tests); build-views is `make all` (GDS and LEF of dhs_endtap, dhs_latch_dice, dhs_dffr_dice, dhs_clkdrv_sp and the template array dhs_mos_pairs, and the array's generated schematic); signoff-dhs is `signoff run signoff/dhs.toml`, whole, with its five fault runs. The clock driver and its `clkdrv` bench (the driver with eight extracted flops, at tt and ss) came in at d17c5fb. The run before them, at 6935bef under taskset -c 2,3, took 565 s in all and 495 s in signoff-dhs.
 
 ## Strike benches inside signoff-dhs
 
