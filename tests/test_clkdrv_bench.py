@@ -19,7 +19,7 @@ def ideal_run(tmp_path, **delays):
         text, count = re.subn(rf"\b{name}=\S+", f"{name}={ps}p", text, count=1)
         assert count == 1, name
     spice.run(tmp_path, text, "ideal")
-    return clkdrv.measure(clkdrv.read_waves(tmp_path / clkdrv.WAVES), 1.2)
+    return clkdrv.measure(clkdrv.read(tmp_path / clkdrv.WAVES), 1.2)
 
 
 # Gaps through ideal delay lines
@@ -80,34 +80,34 @@ def test_larger_edge_charge_is_kept():
 # Missing or garbled input
 def test_missing_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="cannot read"):
-        clkdrv.read_waves(tmp_path / "none.txt")
+        clkdrv.read(tmp_path / "none.txt")
 
 
 def test_garbled_row_fails(tmp_path):
     path = tmp_path / "clkdrv.txt"
     names = " ".join(("time",) + clkdrv.COLUMNS)
     path.write_text(f"{names}\n" + " ".join(["0"] * 7) + "\n" + "1e-12 0 0 x 0 0 0\n")
-    with pytest.raises(spice.SpiceError, match=":3: cannot read"):
-        clkdrv.read_waves(path)
+    with pytest.raises(spice.SpiceError, match="line 3 holds no numbers"):
+        clkdrv.read(path)
 
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "clkdrv.txt"
     path.write_text("time v(clk) v(ck0)\n0 0 0\n1e-12 0 0\n")
-    with pytest.raises(spice.SpiceError, match="no column"):
-        clkdrv.read_waves(path)
+    with pytest.raises(spice.SpiceError, match=r"no vector v\(ck0_n\)"):
+        clkdrv.read(path)
 
 
 def test_phase_that_never_moves_fails(tmp_path):
     figures_input = tmp_path / "clkdrv.txt"
     spice_text = IDEAL.read_text().replace("T3 b1 0 ck1_n 0", "T3 vdrv 0 ck1_n 0")
     spice.run(tmp_path, spice_text, "stuck")
-    with pytest.raises(spice.SpiceError, match="no crossing of CK1_N"):
-        clkdrv.measure(clkdrv.read_waves(figures_input), 1.2)
+    with pytest.raises(spice.SpiceError, match="crossing of CK1_N after the CLK edge"):
+        clkdrv.measure(clkdrv.read(figures_input), 1.2)
 
 
 def test_bench_without_run_folder_fails(tmp_path):
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)}
     done = subprocess.run([sys.executable, str(ROOT / "benches/clkdrv.py")], env=env, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == ""
-    assert "cannot read waveforms" in done.stderr
+    assert "cannot read the waveform file" in done.stderr

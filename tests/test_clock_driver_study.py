@@ -1,8 +1,9 @@
-"""Tests of benches/clock_driver_study.py on synthetic waveforms"""
+"""Tests of benches/clock_driver_study.py and dhs/waves.py on synthetic waveforms"""
 import pytest
 
 import benchkit
 from dhs import spice
+from dhs import waves as wrdata
 
 study = benchkit.load(benchkit.ROOT / "benches/clock_driver_study.py", "clock_driver_study")
 VDD = 1.2
@@ -40,9 +41,9 @@ class Fake:
 def test_reads_a_known_gap_with_its_sign(tmp_path):
     times = [i * 2e-12 for i in range(500)]
     columns = {"time": times, "v(ck0)": ramp(times, 412.3e-12, True), "v(ck0_n)": ramp(times, 399.1e-12, False)}
-    waves = study.Waves(wave_file(tmp_path / "w.txt", columns), ["v(ck0)", "v(ck0_n)"])
-    phase = study.first_crossing(waves.time, waves["v(ck0)"], VDD / 2, True, 0, 1e-9, "CK0")
-    complement = study.first_crossing(waves.time, waves["v(ck0_n)"], VDD / 2, False, 0, 1e-9, "CK0_N")
+    waves = wrdata.Waves(wave_file(tmp_path / "w.txt", columns), ["v(ck0)", "v(ck0_n)"])
+    phase = wrdata.first_crossing(waves.time, waves["v(ck0)"], VDD / 2, True, 0, 1e-9, "CK0")
+    complement = wrdata.first_crossing(waves.time, waves["v(ck0_n)"], VDD / 2, False, 0, 1e-9, "CK0_N")
     assert phase - complement == pytest.approx(13.2e-12, abs=1e-12)
     assert complement - phase == pytest.approx(-13.2e-12, abs=1e-12)
 
@@ -57,9 +58,9 @@ def test_edge_gap_is_the_complement_less_the_phase():
 def test_finds_only_the_asked_direction():
     times = [i * 1e-12 for i in range(1000)]
     values = [a + b - VDD for a, b in zip(ramp(times, 200e-12, True), ramp(times, 700e-12, False))]
-    assert study.crossings(times, values, VDD / 2, True) == [pytest.approx(200e-12)]
-    assert study.crossings(times, values, VDD / 2, False) == [pytest.approx(700e-12)]
-    assert len(study.crossings(times, values, VDD / 2)) == 2
+    assert wrdata.crossings(times, values, VDD / 2, True) == [pytest.approx(200e-12)]
+    assert wrdata.crossings(times, values, VDD / 2, False) == [pytest.approx(700e-12)]
+    assert len(wrdata.crossings(times, values, VDD / 2)) == 2
 
 
 def test_worst_gap_is_the_same_in_either_order():
@@ -70,7 +71,7 @@ def test_worst_gap_is_the_same_in_either_order():
 def test_no_crossing_is_an_error_not_zero():
     times = [i * 1e-12 for i in range(100)]
     with pytest.raises(spice.SpiceError, match="no rising crossing"):
-        study.first_crossing(times, [0.1] * 100, VDD / 2, True, 0, 1e-9, "CK0")
+        wrdata.first_crossing(times, [0.1] * 100, VDD / 2, True, 0, 1e-9, "CK0")
     with pytest.raises(spice.SpiceError):
         study.worst([])
 
@@ -79,7 +80,7 @@ def test_no_crossing_is_an_error_not_zero():
 
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="cannot read"):
-        study.Waves(tmp_path / "none.txt", ["v(ck0)"])
+        wrdata.Waves(tmp_path / "none.txt", ["v(ck0)"])
 
 
 @pytest.mark.parametrize("text", [
@@ -96,7 +97,7 @@ def test_garbled_wave_file_fails(tmp_path, text):
     path = tmp_path / "w.txt"
     path.write_text(text)
     with pytest.raises(spice.SpiceError):
-        study.Waves(path, ["v(ck0)"])
+        wrdata.Waves(path, ["v(ck0)"])
 
 
 # Q checks

@@ -81,7 +81,7 @@ open.
 | path | what it holds |
 |---|---|
 | `tech/sg13g2.yaml` | layer names, grids and via templates; numbers are read from the kit at load time |
-| `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice_template.py` (the slice's numbers), `slice.py` (slice template), `lef.py`, `spice.py` |
+| `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice_template.py` (the slice's numbers), `slice.py` (slice template), `lef.py`, `spice.py`, `waves.py` (wrdata waveforms, crossings, charge) |
 | `cells/<cell>/` | each cell's generator, CDL (written as source), Verilog model, committed LEF; `dhs_mos_pairs` is the MOS template array, whose schematic `make cdl` generates into `build/cdl/` |
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | `dhs.toml`, the locked limits, `pending` (every unmet figure and every part of the plan not built yet) |
