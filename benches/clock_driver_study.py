@@ -764,8 +764,8 @@ def report(results: dict, failed: dict, minutes: float, stamp: tuple[str, str]) 
     lines += [
         "## Not simulated",
         "",
-        "- The driver's extracted netlist. Its layout is being drawn in parallel, so the driver has no wiring "
-        "capacitance here.",
+        "- The driver's extracted netlist, so the driver has no wiring capacitance here. The `clkdrv` bench "
+        "of `signoff` runs the extracted driver with eight extracted flops at tt and ss.",
         f"- Mismatch between devices, and between the copies other than the ±{max(SKEWS)} ps CLK skew.",
         "- Flops with the 9 fF phase pins of the budget. The load is the extracted flop as it is now, about "
         "13.3 fF a pin.",
