@@ -117,7 +117,7 @@ def kit_levels(master: int, slave: int, data: int) -> dict[str, int]:
 
 
 LATCH = Cell("dhs_latch_dice", "strike_latch", ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS"),
-             {"opaque": ("x0", "x1", "x2", "x3")}, ("x0", "x1", "x2", "x3", "q0", "q1"), ("q0", "q1"),
+             {"opaque": ("x0", "x1", "x2", "x3")}, ("x0", "x1", "x2", "x3", "q0", "q1"), ("n0", "n2", "q0", "q1"),
              latch_inputs, latch_levels, copy_pairs=(("q0", "q1"),))
 DFFR = Cell("dhs_dffr_dice", "strike_dffr",
             ("D", "CK0", "CK0_N", "CK1", "CK1_N", "RESET0_B", "RESET1_B", "Q", "VDD", "VSS"),

@@ -21,14 +21,14 @@ LATCH = columns.CELLS[0]
 # of both PMOS rows, X1 column 6 and X3 column 16 of the lower rows, and X2 column 11 of the upper rows.
 # In the lower half the 0.30 um NMOS and PMOS fingers stand 1.965 um apart in y, so an NMOS node column
 # needs two columns from another node's PMOS column, and X1 and X3 have five. The upper NMOS row keeps
-# X0 (column 2) and X2 (column 11) nine columns apart. The closest nodes are X0 and X1 at 2.17 um, and
-# Q0 and Q1 (column 4 of the upper PMOS and lower NMOS rows) are 3.03 um apart.
+# X0 (column 2) and X2 (column 11) nine columns apart, each with its cut-off device on the VSS side of
+# its pull-down. The closest nodes are X0 and X1 at 2.17 um.
 HAND_WIDTH = 18
 HAND = (
     [(4, "Q1 MQ1N VSS MN1 X1"), (15, "VSS MN3 X3")],
     [(1, "X0 MP0 VDD"), (5, "VDD MP1 X1"), (15, "VDD MP3 X3")],
     [(1, "X0 MT0P D"), (4, "Q0 MQ0P VDD"), (10, "VDD MP2 X2 MT1P D"), (14, "VDD MQ1P Q1")],
-    [(1, "D MT0N X0 MN0 VSS MQ0N Q0"), (10, "VSS MN2 X2 MT1N D")],
+    [(1, "D MT0N X0 MN0 N0 MN0C VSS MQ0N Q0"), (9, "VSS MN2C N2 MN2 X2 MT1N D")],
 )
 
 PAIR_CDL = """.SUBCKT pair A B Y0 Y1 VDD VSS
@@ -178,5 +178,5 @@ def test_latch_count_meets_the_hand_count():
     result = columns.count(LATCH, log=print)
     assert result["width"] == HAND_WIDTH
     assert result["pair_bound"] == HAND_WIDTH
-    assert result["device_bound"] == 7
+    assert result["device_bound"] == 8
     assert result["gap"] >= columns.SEPARATION

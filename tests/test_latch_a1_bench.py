@@ -64,7 +64,7 @@ def test_weak_ring_is_the_latch_with_a_long_ring(tmp_path):
 def test_broken_netlist_fails(tmp_path):
     text = schematic(tmp_path / "dhs_latch_dice.spice").read_text()
     broken = tmp_path / "broken.spice"
-    broken.write_text(text.replace("XMN0 X0 X1 VSS VSS", "XMN0 X0 X1"))
+    broken.write_text(text.replace("XMN0 X0 X1 N0 VSS", "XMN0 X0 X1"))
     done = run_bench(tmp_path, broken)
     assert done.returncode == 1
     assert done.stdout == ""

@@ -46,12 +46,31 @@ def ideal(tmp_path, **params):
 # ---- Simulations
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_schematic_takes_both_values(tmp_path, corner):
+    found = figures(run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), corner))
+    print(f"latch_write schematic at {corner}: {found}")
+    assert found["missed_writes"] == 0
+    assert 50 < found["d_to_q_w1_ps"] < 1000
+    assert 50 < found["d_to_q_w0_ps"] < 1000
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_latch_without_cutoff_misses_the_write_of_1(tmp_path, corner):
     done = run_bench(tmp_path, NO_CUTOFF, corner)
     found = figures(done)
     assert found["missed_writes"] == 1
     assert "d_to_q_w1_ps" not in found and "d_to_q_w0_ps" in found
     assert re.search(rf"^latch_write {corner}: write 1 over a stored 0: .* not written$", done.stderr, re.M)
+
+
+def test_no_cutoff_case_is_the_latch_without_mn0c_and_mn2c(tmp_path):
+    old = devices(NO_CUTOFF.read_text())
+    latch = devices(schematic(tmp_path / "dhs_latch_dice.spice").read_text())
+    assert latch.keys() - old.keys() == {"XMN0C", "XMN2C"} and old.keys() <= latch.keys()
+    assert old["XMN0"][0][:3] == ("X0", "X1", "VSS") and latch["XMN0"][0][:3] == ("X0", "X1", "N0")
+    assert old["XMN2"][0][:3] == ("X2", "X3", "VSS") and latch["XMN2"][0][:3] == ("X2", "X3", "N2")
+    assert {name: pins for name, (pins, _) in old.items() if name not in ("XMN0", "XMN2")} == \
+        {name: pins for name, (pins, _) in latch.items() if name in old and name not in ("XMN0", "XMN2")}
 
 
 # ---- D to Q against the stand-in's exact delays: the later output of each edge
@@ -117,7 +136,7 @@ def test_wrong_ports_fail(tmp_path):
 def test_broken_netlist_fails(tmp_path):
     text = schematic(tmp_path / "dhs_latch_dice.spice").read_text()
     broken = tmp_path / "broken.spice"
-    broken.write_text(text.replace("XMN0 X0 X1 VSS VSS", "XMN0 X0 X1"))
+    broken.write_text(text.replace("XMN0C N0 G0_N VSS VSS", "XMN0C N0 G0_N"))
     done = run_bench(tmp_path, broken)
     assert done.returncode == 1 and done.stdout == ""
     assert "ngspice" in done.stderr

@@ -250,6 +250,8 @@ def test_device_names_are_no_nets(tmp_path):
                        "X3 xq x0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n"
                        "X4 Q0 x1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
                        "X5 Q1 xq VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                       "X6 n0 G0_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n"
+                       "X7 n2 G1_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n"
                        ".ends\n")
     with pytest.raises(spice.SpiceError, match="no net x3$"):
         strike.check_nodes(netlist, LATCH)
@@ -259,7 +261,8 @@ def test_check_nodes_reads_wrapped_lines(tmp_path):
     netlist = tmp_path / "wrapped.spice"
     netlist.write_text(f".subckt dhs_latch_dice {LATCH_PORTS}\n"
                        "XMN0 x0 x1\n+ VSS VSS sg13_lv_nmos\nXMN1 x1 x2 VSS VSS sg13_lv_nmos\n"
-                       "XMN2 x2\n+ x3 VSS VSS sg13_lv_nmos\nXQ0 q0 q1 VSS VSS sg13_lv_nmos\n.ends\n")
+                       "XMN2 x2\n+ x3 VSS VSS sg13_lv_nmos\nXQ0 q0 q1 VSS VSS sg13_lv_nmos\n"
+                       "XMN0C n0 G0_N VSS VSS sg13_lv_nmos\nXMN2C n2 G1_N VSS VSS sg13_lv_nmos\n.ends\n")
     strike.check_nodes(netlist, LATCH)
     netlist.write_text(netlist.read_text().replace("XMN2 x2\n+ x3", "XMN2 x2\n+ x9"))
     with pytest.raises(spice.SpiceError, match="no net x3"):
@@ -501,12 +504,16 @@ def test_bisection_brackets_the_critical_charge(q0):
     assert [tag for tag, _ in rounds] == [f"bisect{i}" for i in range(1, 8)]
 
 
+# The latch's ceiling runs, in decks of strike.CHUNK
+CEILING_DECKS = [f"ceiling_{k}" for k in range(1, -(-len(strike.cases(LATCH)) // strike.CHUNK) + 1)]
+
+
 def test_run_flipping_just_above_the_ceiling_is_never_bisected(tmp_path, monkeypatch):
     signoff(monkeypatch, tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), "")
     decks = []
     found = strike.measure(LATCH, fake_ngspice(LATCH, critical_of({"s_x0_op_v1": 1000.5}), decks))
     assert (found["single_upsets"], found["qcrit_single_min_fC"]) == (0, 1000)
-    assert decks == ["ceiling_1", "ceiling_2"]
+    assert decks == CEILING_DECKS
 
 
 def test_run_flipping_just_below_the_ceiling_is_bisected(tmp_path, monkeypatch):
@@ -515,7 +522,7 @@ def test_run_flipping_just_below_the_ceiling_is_bisected(tmp_path, monkeypatch):
     found = strike.measure(LATCH, fake_ngspice(LATCH, critical_of({"s_x0_op_v1": 999.0}), decks))
     assert found["single_upsets"] == 1
     assert 1000 / 1.056 < found["qcrit_single_min_fC"] < 1000
-    assert decks == ["ceiling_1", "ceiling_2"] + [f"bisect{i}_1" for i in range(1, 8)]
+    assert decks == CEILING_DECKS + [f"bisect{i}_1" for i in range(1, 8)]
 
 
 @pytest.mark.parametrize("charges", [(12.0, 14.0), (14.0, 12.0), (12.0, 900.0), (900.0, 12.0)])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dhs.slice import Slice, generate         # noqa: E402
+from dhs.slice import Slice, generate, snap   # noqa: E402
 from dhs.tech import um                       # noqa: E402
 
 NAME = "dhs_latch_dice"
@@ -19,10 +19,10 @@ OUT_N, OUT_P = 0.50, 0.74
 
 # Devices per row: (first column, template, parameters, name). Lower half: the DICE ring in four
 # bands, five columns apart, so that drains of two nodes never come within 2.0 um, in the order
-# X1, X0, X2, X3 from left to right. Upper half: the access gates over X0 and X2, the output
-# inverters over X1 and X3.
-LOWER_N = [(1, "mos_nf1", {"gate": "right"}, "MN1"), (5, "mos_nf1", {"gate": "left"}, "MN0"),
-           (10, "mos_nf1", {"gate": "left"}, "MN2"), (15, "mos_nf1", {"gate": "left"}, "MN3")]
+# X1, X0, X2, X3 from left to right; X0's and X2's pull-downs are stacks, the cut-off gate on the
+# VSS side. Upper half: the access gates over X0 and X2, the output inverters over X1 and X3.
+LOWER_N = [(1, "mos_nf1", {"gate": "right"}, "MN1"), (4, "mos_stack", {}, "MN0C MN0"),
+           (9, "mos_stack", {}, "MN2C MN2"), (15, "mos_nf1", {"gate": "left"}, "MN3")]
 LOWER_P = [(1, "mos_nf1", {"gate": "right", "reach": 2}, "MP1"), (6, "mos_nf1", {"gate": "right"}, "MP0"),
            (11, "mos_nf1", {"gate": "right"}, "MP2"), (14, "mos_nf1", {"gate": "left", "reach": 2}, "MP3")]
 UPPER_P = [(1, "mos_nf1", {"gate": "left", "w": OUT_P}, "MQ0P"),
@@ -33,7 +33,7 @@ UPPER_N = [(1, "mos_nf1", {"gate": "left", "w": OUT_N}, "MQ0N"),
            (5, "mos_nf1", {"gate": "right", "reach": 2, "w": ACCESS_N}, "MT0N"),
            (10, "mos_nf1", {"gate": "right", "reach": 2, "w": ACCESS_N}, "MT1N"),
            (15, "mos_nf1", {"gate": "right", "w": OUT_N}, "MQ1N")]
-SOURCES_N = (2, 5, 10, 15)                # ring NMOS sources, to VSS
+SOURCES_N = (2, 4, 9, 15)                 # ring NMOS sources, to VSS
 SOURCES_P = (2, 7, 12, 15)                # ring PMOS sources, to VDD
 
 # Cross-coupled nets on Metal3 tracks of the lower half; D on a Metal3 track of the upper half
@@ -42,9 +42,16 @@ NET_TRACK = {"X0": 7, "X1": 6, "X2": 5, "X3": 3, "D": 15}
 # Lower-half Metal2 columns: (column, net, Metal1 track of its Via1), gate contacts and drains.
 # Each drain column carries its node on up to the upper half's device that it feeds.
 LOWER_M2 = [(1, "X1", 6), (2, "X2", 4), (3, "X0", 6), (5, "X1", 4), (6, "X0", 7), (7, "X3", 6),
-            (10, "X3", 4), (11, "X2", 5), (12, "X1", 6), (14, "X2", 6), (15, "X0", 4), (16, "X3", 3)]
+            (10, "X3", 4), (11, "X2", 7), (12, "X1", 6), (14, "X2", 6), (15, "X0", 4), (16, "X3", 3)]
 LINKS = {1: 13, 6: 11, 11: 11, 16: 13}   # drain column -> upper Via1 track (access strap or output gate)
 
+# The stacks' ring gates have their contacts over the X0 and X2 drains, led on Metal1 to the Metal2
+# column beside them; there the drains rise on Metal2 from the NMOS contacts to the PMOS strap.
+# The cut-off gates' contacts rise on Metal2 to the G0_N and G1_N pins.
+ESCAPES = {6: 5, 11: 10}                  # drain column -> column of the gate's Via1, track 4
+DRAIN_VIA = 2                             # Metal1 track of the Via1 on a stack's NMOS drain
+CUTOFFS = ("G0_N", "G1_N")                # pins whose column also holds a cut-off gate's contact
+CUTOFF_TRACK = 4
 PINS_M2 = [("Q0", 2, 12), ("G0_N", 4, 12), ("G0", 7, 14), ("G1_N", 9, 12), ("G1", 12, 14), ("Q1", 15, 12)]
 D_COLUMNS = (5, 10)                       # access gates' D, joined on the D track
 ACCESS_X = tuple(col for col, track in LINKS.items() if track == 11)
@@ -89,7 +96,11 @@ class Latch:
         (n_lo, _), _ = self.s.finger("nmos", RING_N, "lower")
         (_, p_hi), _ = self.s.finger("pmos", RING_P, "lower")
         for col in LINKS:
-            self.s.m1(col, n_lo - 50, p_hi + 50)
+            if col in ESCAPES:
+                via = next(track for c, _, track in LOWER_M2 if c == col)
+                self.s.m1(col, self.s.track_y(via), p_hi + 50)
+            else:
+                self.s.m1(col, n_lo - 50, p_hi + 50)
         (p_lo, _), _ = self.s.finger("pmos", ACCESS_P, "upper")
         (_, n_hi), _ = self.s.finger("nmos", ACCESS_N, "upper")
         for col in ACCESS_X:
@@ -117,18 +128,40 @@ class Latch:
 
     def ring(self):
         """Gate contacts and drains of the lower half up to their Metal3 tracks."""
+        escaped = {via: drain for drain, via in ESCAPES.items()}
         for col, net, track in LOWER_M2:
             if col in LINKS:
                 self.s.via1(col, track)
                 self.s.via1(col, LINKS[col])
-                self.s.m2(col, self.s.track_y(NET_TRACK[net]), self.s.track_y(LINKS[col]))
+                low = DRAIN_VIA if col in ESCAPES else NET_TRACK[net]
+                self.s.m2(col, self.s.track_y(low), self.s.track_y(LINKS[col]))
             else:
-                self.s.gate_pad(col, track)
+                if col in escaped:
+                    self.escape(escaped[col], col, track)
+                else:
+                    self.s.gate_pad(col, track)
                 self.s.m2(col, self.s.track_y(track), self.s.track_y(NET_TRACK[net]))
             self.s.via2(col, NET_TRACK[net])
         for net in ("X0", "X1", "X2", "X3"):
             cols = [col for col, n, _ in LOWER_M2 if n == net]
             self.s.m3(NET_TRACK[net], min(cols), max(cols))
+
+    def escape(self, pad: int, via: int, track: int):
+        """A gate contact over a drain column, led on Metal1 to a Via1 in the column beside it."""
+        y = self.s.track_y(track)
+        x0, x1 = sorted((self.s.column_x(pad), self.s.column_x(via)))
+        self.b.rect("Metal1.drawing", x0 - 145, y - 105, x1 + 145, y + 105)
+        self.s.via1(via, track)
+
+    def stacked_drains(self):
+        """The stacks' NMOS drains: Metal1 over the contacts, grown to M1.d, with a Via1 to the drain's Metal2."""
+        (lo, hi), _ = self.s.finger("nmos", RING_N, "lower")
+        half = snap(-(-round(self.t.rule("M1.d") * 1e6) // 290) / 2)
+        middle = (lo + hi) // 2
+        for col in ESCAPES:
+            cx = self.s.column_x(col)
+            self.b.rect("Metal1.drawing", cx - 145, middle - half, cx + 145, middle + half)
+            self.s.via1(col, DRAIN_VIA)
 
     def access(self):
         """The access gates' D on Metal3, their gate contacts up to the pins."""
@@ -144,7 +177,10 @@ class Latch:
                 self.s.via1(col, track)
             else:
                 self.s.gate_pad(col, track)
-            lo, hi = self.s.m2(col, self.s.track_y(track), self.s.track_y(16))
+            low = CUTOFF_TRACK if name in CUTOFFS else track
+            if name in CUTOFFS:
+                self.s.gate_pad(col, CUTOFF_TRACK)
+            lo, hi = self.s.m2(col, self.s.track_y(low), self.s.track_y(16))
             cx = self.s.column_x(col)
             self.b.pin("Metal2", name, cx - 100, lo, cx + 100, hi)
 
@@ -156,6 +192,7 @@ class Latch:
         self.straps()
         self.output_gates()
         self.ring()
+        self.stacked_drains()
         self.access()
         return s.finish()
 
