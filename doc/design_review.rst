@@ -11,7 +11,8 @@ C1 to C5) came from probes of the landed latch and flop. Every fix is now part o
 which names each finding where it applies. Findings F1 to F5 came up while the flip-flop was built,
 from its ngspice runs and from ``signoff``'s checks of its layout. Findings T1 to T3 came up with the
 shared-column templates, from their template array and the column count. Findings K1 to K5 came up
-with the clock driver, from its study and from its bench on the extracted cell.
+with the clock driver, from its study and from its bench on the extracted cell. Finding W1 came from
+writing the latch from a kit buffer.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -490,3 +491,9 @@ names the item of the architecture, section 14, that builds its test, and that p
        own half of the cell.
      - The ``clkdrv`` bench's ``copy_skew_ps`` (``signoff run signoff/dhs.toml`` at 1300b5b), and
        ``plan:clkdrv:copy_skew`` in ``signoff/pending``.
+   * - W1
+     - A 1 on D from ``sg13g2_buf_1`` stalled X0 and X2 against MN0 and MN2: never written at tt
+       and ss, nor at ff below 125 C.
+     - high
+     - MN0C and MN2C (gates G0_N, G1_N) cut those pull-downs from VSS while their copy writes.
+     - Row ``latch_write_missed``.

@@ -42,8 +42,10 @@ once, also under `signoff`. The report "ngspice set-up: the sign-off tool's head
 the two set-ups.
 
 `signoff` runs a command bench from the project's root, once per corner, with `SIGNOFF_DIR`,
-`SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_VDD` set. The header from `signoff` brings the
-model libraries, `.temp` and `.param vdd`. A deck bench is a plain ngspice deck that instantiates
+`SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_VDD` set. The corners are the specification's tt
+(1.20 V, 25 C) and ss (1.08 V, 125 C), and the bank's fast corner ff (1.32 V, -40 C), which
+`signoff/dhs.toml` adds so that every cell row holds wherever the bank is signed off. The header
+from `signoff` brings the model libraries, `.temp` and `.param vdd`. A deck bench is a plain ngspice deck that instantiates
 cells by name; `signoff` supplies their extracted netlists and runs the deck's `post` script in the
 run folder afterwards.
 
@@ -51,10 +53,10 @@ run folder afterwards.
 |---|---|---|---|
 | `benches/endtap.py` | `dhs_endtap` | `supply_leak_nA` | DC current from VDD through the cell to VSS, in nA, with VDD at the corner's supply and VSS at 0 |
 | `benches/latch_a1.py` | `dhs_latch_dice` | `single_copy_changes`, `both_copy_writes` | the latch holding against D while one G copy alone opens for 1 ns (each copy, both stored values), and while both copies open together |
+| `benches/latch_write.py` | `dhs_latch_dice` | `missed_writes`, `d_to_q_w1_ps`, `d_to_q_w0_ps` | the latch open on both copies, D from the kit's `sg13g2_buf_1`, 5 fF and an `sg13g2_inv_1` on each output: a 1 written over a stored 0 and a 0 over a stored 1, each counted as missed unless every node and output ends at its new level within 20 ns; for each written case, the later of Q0 and Q1 from D's 50 % crossing. Row `latch_write_missed` runs it at -40, 25 and 125 C |
 | `benches/dffr_a1.py` | `dhs_dffr_dice` | `single_copy_changes`, `both_copy_writes`, `both_reset_clears` | the idle flop with D ≠ Q while one clock copy alone pulses for 150 ps and 1 ns, or one reset copy alone is low for 1 ns (each copy, both stored values), and while both copies write or clear together |
 | `benches/mos_pairs.py SCHEMATIC` | `dhs_mos_pairs` | `drive_ratio_min`, `drive_ratio_max`, `nets_compared`, `nets_missing` | every gate on and the source/drain nets alternately at 0 and VDD, one operating point of the extracted array and one of its schematic; net currents matched by rank, because Magic names the array's nets by place |
 | `benches/clkdrv.sp` with `benches/clkdrv.py` | `dhs_clkdrv_sp` driving eight `dhs_dffr_dice` | `crossing_skew_ps`, `gap_ck0_rise_ps` and the other three gaps, `copy_skew_ps`, `clk_to_ck_ps`, `charge_rise_fc`, `charge_fall_fc`, `peak_rise_ma`, `peak_fall_ma` | a deck bench: the driver with 10 fF of track a phase and 10 fF on each Q, a 5 ns clock with 50 ps ramps; the post script reads the waveforms and gives, for every CLK edge after the first 2 ns, the gap between the 50 % crossings of CK_k_N and CK_k (signed, CK_k_N's less CK_k's), the largest gap between CK0 and CK1, and the driver's own supply charge and peak from 0.1 ns before each edge to 2.3 ns after it |
-| `benches/latch_dq.sp` | `dhs_latch_dice` | `d_to_q_rise_ps`, `d_to_q_fall_ps` | a deck bench: the latch open on both copies, 5 fF on each output, D rising and falling with 50 ps ramps; the later of Q0 and Q1 from D's 50 % crossing to the output's. No row uses its figures, so `signoff run` leaves it out: run `signoff sim signoff/dhs.toml latch_dq --corner tt` |
 | `benches/strike.py CELL` | `dhs_latch_dice`, `dhs_dffr_dice`, the kit's `sg13g2_dfrbp_1` | `single_upsets`, `qcrit_single_min_fC` (the kit's: `qcrit_min_fC`), `pair_upsets`, `sensitive_pairs`, `unlisted_pairs`, `other_upsets`, and for the flop `qcrit_pair_min_fC` and `edge_strike_upsets` | single-event strikes (double exponential, rise 2 ps, fall 50 ps) at 1000 fC on every storage node, every pair of them, the other nodes that touch a ring, and, in the flop, every storage node 0.1 ns before its latch closes; a critical charge by 7-step log bisection where a single node (or a flop's pair) flips |
 | `benches/spacing.py` | `dhs_latch_dice`, `dhs_dffr_dice`, `dhs_clkdrv_sp` | `latch_pair_min_um`, `dffr_pair_min_um`, `clkdrv_pair_min_um` | no corner bears on it: each cell's GDS is extracted with KLayout and compared with its CDL, which names every layout net; for each pair of `cells/<cell>/<cell>.pairs` the least Euclidean distance between the two nets' drain diffusions (Activ less GatPoly, the pieces that touch a gate); each listed net's drain area must agree within 1 % with the Magic-extracted netlist that `signoff` hands the bench |
 

@@ -172,18 +172,26 @@ VDD (rows `mos_pairs_drive_low`, `mos_pairs_drive_high`, `mos_pairs_nets`).
 
 `dhs_latch_dice` is 18 X wide. Its lower half holds the DICE ring in four bands whose drain columns
 lie five columns apart, in the order X1, X0, X2, X3 from left to right (columns 1, 6, 11 and 16).
-Node i's NMOS and PMOS share their drain column, joined by a Metal1 strap, and each band keeps its
-gate contacts in the columns beside it. The upper half holds the access gates of X0 and X2 and the
-output inverters of X1 and X3, each over its node's band, so its Metal2 link to the ring runs
-straight up the drain column. The access gates' drains on X0 and X2 lie in those nodes' own
-columns, because the upper PMOS row faces the lower one across the ntap band and a drain of one node
-must keep five columns from every other node's drain in both rows.
+Node i's NMOS and PMOS share their drain column, and each band keeps its gate contacts in the
+columns beside it. The upper half holds the access gates of X0 and X2 and the output inverters of
+X1 and X3, each over its node's band, so its Metal2 link to the ring runs straight up the drain
+column. The access gates' drains on X0 and X2 lie in those nodes' own columns, because the upper
+PMOS row faces the lower one across the ntap band and a drain of one node must keep five columns
+from every other node's drain in both rows.
+
+X0's and X2's pull-downs are stacks: MN0C (gate G0_N) stands between MN0 and VSS, and MN2C (gate
+G1_N) between MN2 and VSS. While a copy writes its node, that node's pull-down is cut from VSS, so D
+takes X0 and X2 without a fight against the ring. The cut-off sits on the VSS side, so the stack's
+middle node (N0, N2) is held at VSS while the latch holds and keeps no state; the strike bench
+strikes it as an other node. In X1 and X3 a strap joins the NMOS and PMOS drains on Metal1; in X0
+and X2 the ring gate's contact lies over the drain column and is led on Metal1 to the column
+beside it, and the NMOS drain rises on Metal2 to the PMOS strap.
 
 | columns | lower NMOS row | lower PMOS row | upper PMOS row | upper NMOS row |
 |---|---|---|---|---|
 | 1 to 3 | MN1 (X1) | MP1 (X1), gate contact in 3 | MQ0P (Q0 in 2) | MQ0N (Q0 in 2) |
-| 4 to 7 | MN0 (X0) | MP0 (X0) | MT0P (X0 in 6, D in 5) | MT0N (X0 in 6, D in 5) |
-| 9 to 12 | MN2 (X2) | MP2 (X2) | MT1P (X2 in 11, D in 10) | MT1N (X2 in 11, D in 10) |
+| 4 to 7 | MN0C (VSS in 4), MN0 (X0 in 6) | MP0 (X0) | MT0P (X0 in 6, D in 5) | MT0N (X0 in 6, D in 5) |
+| 9 to 12 | MN2C (VSS in 9), MN2 (X2 in 11) | MP2 (X2) | MT1P (X2 in 11, D in 10) | MT1N (X2 in 11, D in 10) |
 | 14 to 16 | MN3 (X3) | MP3 (X3), gate contact in 14 | MQ1P (Q1 in 15) | MQ1N (Q1 in 15) |
 
 The ring's four nodes cross on Metal3 tracks 3, 5, 6 and 7 of the lower half (X3, X2, X1 and X0),
@@ -192,8 +200,9 @@ which the LEF lists as obstructions. Columns 0 and 17 hold the supply stacks.
 | pin | layer | track or column |
 |---|---|---|
 | D | Metal3 | track 15, columns 5 to 10 |
-| Q0, G0_N, G0 | Metal2 | columns 2, 4 and 7, upper half |
-| G1_N, G1, Q1 | Metal2 | columns 9, 12 and 15, upper half |
+| Q0, G0 | Metal2 | columns 2 and 7, upper half |
+| G0_N, G1_N | Metal2 | columns 4 and 9, from track 4 of the lower half to the top of the upper half |
+| G1, Q1 | Metal2 | columns 12 and 15, upper half |
 
 A bank reaches the Metal2 pins on Metal3 tracks 11 to 14.
 
@@ -204,12 +213,22 @@ A bank reaches the Metal2 pins on Metal3 tracks 11 to 14.
 | X1 and X3 | 7.270 |
 | Q0 and Q1 | 6.120 |
 
-The distances come from the spacing bench (`make spacing` at commit 196c2e2, `reports/spacing.md`).
-With both copies open and 5 fF on each output, the extracted latch passes D to the later of Q0 and
-Q1 in 598 ps (D rising) and 250 ps (D falling) at tt, and 959 ps and 410 ps at ss (`signoff sim
-signoff/dhs.toml latch_dq` at commit 196c2e2). The 15 X latch that came before took 561 and 225 ps
-at tt and 904 and 369 ps at ss on the same deck (commit 270e4f7 with the deck added), with nodes
-1.02 apart.
+The distances come from the spacing bench (`make spacing` at commit dbacab9, `reports/spacing.md`).
+
+You can drive D from a drive-1 kit gate: the latch takes both values from `sg13g2_buf_1` at tt, ss
+and ff, each at -40, 25 and 125 C. With both copies open, D from `sg13g2_buf_1` and 5 fF and an
+`sg13g2_inv_1` on each output, the extracted latch passes D to the later of Q0 and Q1 in these
+times (D rising / D falling, in ps; the `latch_write` bench in `signoff run signoff/dhs.toml` at
+commit 4feff01, row `latch_write_missed`):
+
+| corner | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| tt, 1.20 V | 268.5 / 426.3 | 270.1 / 415.4 | 271.2 / 426.3 |
+| ss, 1.08 V | 476.4 / 863.2 | 470.1 / 768.5 | 450.9 / 725.5 |
+| ff, 1.32 V | 166.9 / 269.6 | 171.1 / 274.5 | 178.3 / 298.4 |
+
+A 0 is slower than a 1 because MP0 and MP2 stay on the ring while their copy writes: D pulls X0
+and X2 down through the access gates against them.
 
 ## The DICE flip-flop
 
