@@ -82,6 +82,13 @@ def run_bench(bench, tmp_path, netlist, corner="tt", args=(), **changes):
                           text=True, stdin=subprocess.DEVNULL)
 
 
+def refused(done, message):
+    """A bench run that must fail: exit 1, no figure printed, message on stderr."""
+    assert done.returncode == 1, done.stdout
+    assert done.stdout == ""
+    assert message in done.stderr, done.stderr
+
+
 def figures(done):
     assert done.returncode == 0, done.stderr
     pairs = [line.split(" = ") for line in done.stdout.splitlines()]

@@ -113,33 +113,25 @@ def test_write_just_inside_and_past_the_window(tmp_path, late, missed):
 
 @pytest.mark.parametrize("change, message", benchkit.MISSING_INPUTS)
 def test_missing_or_garbled_input_fails(tmp_path, change, message):
-    done = run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), **change)
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert message in done.stderr
+    benchkit.refused(run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), **change), message)
 
 
 def test_missing_kit_fails(tmp_path):
-    done = run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), PDK_ROOT=str(tmp_path / "nokit"))
-    assert done.returncode == 1 and done.stdout == ""
-    assert "nokit" in done.stderr
+    netlist = schematic(tmp_path / "dhs_latch_dice.spice")
+    benchkit.refused(run_bench(tmp_path, netlist, PDK_ROOT=str(tmp_path / "nokit")), "nokit")
 
 
 def test_wrong_ports_fail(tmp_path):
     netlist = benchkit.with_ports(schematic(tmp_path / "dhs_latch_dice.spice"), "D G0 G0_N G1 G1_N Q0 Q1 VDD VSS",
                                   "D G0 G0_N G1 G1_N Q1 Q0 VDD VSS", tmp_path / "ports.spice")
-    done = run_bench(tmp_path, netlist)
-    assert done.returncode == 1 and done.stdout == ""
-    assert "ports" in done.stderr
+    benchkit.refused(run_bench(tmp_path, netlist), "ports")
 
 
 def test_broken_netlist_fails(tmp_path):
     text = schematic(tmp_path / "dhs_latch_dice.spice").read_text()
     broken = tmp_path / "broken.spice"
     broken.write_text(text.replace("XMN0C N0 G0_N VSS VSS", "XMN0C N0 G0_N"))
-    done = run_bench(tmp_path, broken)
-    assert done.returncode == 1 and done.stdout == ""
-    assert "ngspice" in done.stderr
+    benchkit.refused(run_bench(tmp_path, broken), "ngspice")
 
 
 # ---- Waveform file
