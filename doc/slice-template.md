@@ -237,7 +237,10 @@ Each copy has its own data inverter and transmission gate, so copy 0 writes !D o
 writes it onto M2. The slave is open while both copies are high, and each copy writes one node
 through a clocked inverter (S0 ← !M1 and S2 ← !M3). A clear needs both RESET_B copies low. Each
 copy pulls one master node and one slave node high through a PMOS (M0 and S0 for copy 0, M2 and
-S2 for copy 1), so the clear works with the clock at either level. Q = !S2.
+S2 for copy 1), so the clear works with the clock at either level. Q = !S2. Because Q is taken from S2,
+Q follows copy 1 alone (RESET1_B low, CK1 high, or CK1 and CK1_N alike, as after a strike on those
+nets) for as long as that lasts, and returns when it ends; the stored state is kept. Copy 0 alone
+leaves Q alone.
 
 A node that its copy writes loses the ring devices that would fight the write. While the master is
 open, M0 and M2 are cut off from both their ring NMOS and ring PMOS by series devices on their
