@@ -4,7 +4,7 @@ from __future__ import annotations
 import itertools
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable
 
@@ -35,6 +35,9 @@ STOP = 2.5
 STEP = 0.01
 
 PHASE_CODE = {"opaque": "op", "high": "hi", "low": "lo", "rise": "er", "fall": "ef"}
+
+# Pull of a stack node's strike, by its diffusion: an n diffusion is pulled down, a p diffusion pushed up
+DOWN, UP = 1, 0
 
 
 def shape(t_ps: float) -> float:
@@ -68,10 +71,17 @@ class Cell:
     pairs_bisected: bool = False
     edges: bool = False
     copy_pairs: tuple[tuple[str, str], ...] = ()   # copy nets listed with the storage pairs, never struck as one
+    # phase in which a latch holds -> its stack nodes and their pulls, struck in pairs with its ring nodes
+    stacks: dict[str, tuple[tuple[str, int], ...]] = field(default_factory=dict)
 
     @property
     def listable(self) -> tuple[str, ...]:
-        return tuple(dict.fromkeys(self.nodes + tuple(node for pair in self.copy_pairs for node in pair)))
+        return tuple(dict.fromkeys(self.nodes + self.stack_nodes
+                                   + tuple(node for pair in self.copy_pairs for node in pair)))
+
+    @property
+    def stack_nodes(self) -> tuple[str, ...]:
+        return tuple(node for nodes in self.stacks.values() for node, _ in nodes)
 
     @property
     def nodes(self) -> tuple[str, ...]:
@@ -118,13 +128,15 @@ def kit_levels(master: int, slave: int, data: int) -> dict[str, int]:
 
 LATCH = Cell("dhs_latch_dice", "strike_latch", ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS"),
              {"opaque": ("x0", "x1", "x2", "x3")}, ("x0", "x1", "x2", "x3", "q0", "q1"), ("n0", "n2", "q0", "q1"),
-             latch_inputs, latch_levels, copy_pairs=(("q0", "q1"),))
+             latch_inputs, latch_levels, copy_pairs=(("q0", "q1"),),
+             stacks={"opaque": (("n0", DOWN), ("n2", DOWN))})
 DFFR = Cell("dhs_dffr_dice", "strike_dffr",
             ("D", "CK0", "CK0_N", "CK1", "CK1_N", "RESET0_B", "RESET1_B", "Q", "VDD", "VSS"),
             {"high": ("m0", "m1", "m2", "m3"), "low": ("s0", "s1", "s2", "s3")},
             ("m0", "m1", "m2", "m3", "s0", "s1", "s2", "s3", "q"),
             ("dn0", "dn1", "g0", "g2", "h0", "h2", "f0", "f2", "cp0", "cn0", "cp1", "cn1", "q"),
-            dffr_inputs, dffr_levels, pairs_bisected=True, edges=True)
+            dffr_inputs, dffr_levels, pairs_bisected=True, edges=True,
+            stacks={"high": (("g0", DOWN), ("g2", DOWN), ("h0", UP), ("h2", UP)), "low": (("f0", DOWN), ("f2", DOWN))})
 # The kit's sg13g2_dfrbp_1: master net6/net4 holds while CLK = 1, slave net5/net2 while CLK = 0
 KIT = Cell("sg13g2_dfrbp_1", "strike_kit", ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
            {"high": ("net6", "net4"), "low": ("net5", "net2")}, ("net6", "net4", "net5", "net2", "q"), (),
@@ -147,7 +159,7 @@ class Case:
         return f"{self.kind[0]}_{'_'.join(self.nodes)}_{PHASE_CODE[self.phase]}_v{self.stored}{pull}"
 
     def describe(self) -> str:
-        pull = {(1,): ", pulled down", (0,): ", pushed up"}.get(self.pull, "")
+        pull = ", " + " and ".join("pulled down" if p == DOWN else "pushed up" for p in self.pull) if self.pull else ""
         return f"{self.kind} {'+'.join(self.nodes)}{pull}, {self.phase}, stored {self.stored}, {self.charge:.4g} fC"
 
 
@@ -183,11 +195,27 @@ def cases(cell: Cell) -> list[Case]:
              for v in (0, 1)]
     if cell.pairs_struck:
         found += [Case("pair", pair, v, phase) for pair in cell.pairs() for phase in cell.phases for v in (0, 1)]
+        found += stack_pairs(cell)
     found += [Case("other", (node,), v, phase, (pull,)) for node in cell.others for phase in cell.phases
               for v in (0, 1) for pull in (1, 0)]
     if cell.edges:
         found += [Case("edge", (node,), v, phase) for phase, latch in (("rise", "high"), ("fall", "low"))
                   for node in cell.storage[latch] for v in (0, 1)]
+    return found
+
+
+def stack_pairs(cell: Cell) -> list[Case]:
+    """Pairs within each holding latch that take in a stack node: a ring node is struck against its
+    level, a stack node in the sense of its diffusion."""
+    found = []
+    for phase, stacked in cell.stacks.items():
+        pulls_of = dict(stacked)
+        for pair in itertools.combinations(cell.storage[phase] + tuple(pulls_of), 2):
+            if not pulls_of.keys() & set(pair):
+                continue
+            for v in (0, 1):
+                (_, levels), _ = before_after(cell, Case("pair", pair, v, phase))
+                found.append(Case("pair", pair, v, phase, tuple(pulls_of.get(node, levels.get(node)) for node in pair)))
     return found
 
 
@@ -240,7 +268,8 @@ def check_nodes(netlist: Path, cell: Cell) -> None:
         # Element lines only: the name first, then nets, then a model or a value
         if words and words[0][0] in "xcrm":
             nets.update(words[1:-1])
-    missing = [node for node in dict.fromkeys(cell.watched + cell.nodes + cell.others) if node not in nets]
+    missing = [node for node in dict.fromkeys(cell.watched + cell.nodes + cell.stack_nodes + cell.others)
+               if node not in nets]
     if missing:
         raise SpiceError(f"{netlist}: {cell.name} has no net {', '.join(missing)}")
 

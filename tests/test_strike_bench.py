@@ -30,6 +30,8 @@ AT_ZERO = {"x0": 0, "x1": 1, "x2": 0, "x3": 1,
            "m0": 1, "m1": 0, "m2": 1, "m3": 0, "s0": 1, "s1": 0, "s2": 1, "s3": 0,
            "net6": 1, "net4": 0, "net5": 0, "net2": 1}
 MASTER = {"m0", "m1", "m2", "m3", "net6", "net4"}
+# Stack nodes by diffusion, from the CDLs: an n diffusion is struck downwards, a p diffusion upwards
+N_STACK, P_STACK = {"n0", "n2", "g0", "g2", "f0", "f2"}, {"h0", "h2"}
 SLAVE = {"s0", "s1", "s2", "s3", "net5", "net2"}
 
 # A stand-in for the kit's flop, whose netlist exists only under build/: its ports and the nets that
@@ -67,7 +69,10 @@ def fails(done):
 
 def level_at_strike(node, phase, stored):
     """A struck storage node's level at the strike, from AT_ZERO: the master follows D = !stored
-    while the slave holds (low); the slave holds !stored before the rising edge."""
+    while the slave holds (low); the slave holds !stored before the rising edge. A stack node is
+    struck as if it stood at the level its diffusion pulls from."""
+    if node in N_STACK | P_STACK:
+        return int(node in N_STACK)
     value = stored
     if node in MASTER and phase == "low" or node in SLAVE and phase == "rise":
         value = 1 - stored
@@ -144,16 +149,16 @@ def netlist_for(cell, tmp_path):
 
 def test_weak_ring_flips_at_low_charge(tmp_path):
     # Measured at tt: every single strike flips the weak ring at 1000 fC (8 runs), and so does every
-    # pair strike (12 runs); the least bracket is 12.0 to 12.6 fC (x0 and x2 stored 1, x1 and x3
-    # stored 0), the others stop at 13.3 to 31.6 fC, so the figure is 12.3 fC.
+    # pair strike of two ring nodes (12 runs) and 16 of the 18 with N0 or N2 (not N0+N2); the least
+    # bracket is 12.0 to 12.6 fC (x0 and x2 stored 1, x1 and x3 stored 0), the others stop at 13.3 to
+    # 31.6 fC, so the figure is 12.3 fC.
     done = run_bench(tmp_path, WEAK_RING)
     found = numbers(done)
-    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.listable)
     assert found["single_upsets"] == 8
     assert 10 < found["qcrit_single_min_fC"] < 15
-    assert found["pair_upsets"] == 12
-    assert found["sensitive_pairs"] == 6
-    assert found["unlisted_pairs"] == len({frozenset(pair) for pair in LATCH.pairs()} - listed)
+    assert found["pair_upsets"] == 28
+    assert found["sensitive_pairs"] == 14
+    assert found["unlisted_pairs"] == len(re.findall(r"^strike_latch tt: pair .* flips and is not in", done.stderr, re.M))
     assert found["other_upsets"] == 0
 
     # Seven bisection rounds, and the figure lies in the least bracket printed
@@ -166,14 +171,17 @@ def test_weak_ring_flips_at_low_charge(tmp_path):
 
 
 def test_schematic_holds_every_single_strike(tmp_path):
-    # Measured at tt: no single or output strike flips the latch at 1000 fC; 8 of the 12 pair strikes
-    # do, every one of the 6 pairs in at least one stored value. Nothing is bisected.
+    # Measured at tt: no single or output strike flips the latch at 1000 fC; 8 of the 12 pair strikes of
+    # two ring nodes do, every one of the 6 pairs in at least one stored value, and 5 of the 18 with N0
+    # or N2, each with the latch holding 1: N0 with X2 or X3, N2 with X0 or X1, and N0 with N2.
+    # Nothing is bisected.
     done = run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"))
     found = numbers(done)
-    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.listable)
-    assert found == {"single_upsets": 0, "qcrit_single_min_fC": 1000, "pair_upsets": 8, "sensitive_pairs": 6,
-                     "unlisted_pairs": len({frozenset(pair) for pair in LATCH.pairs()} - listed),
-                     "other_upsets": 0}
+    unlisted = re.findall(r"^strike_latch tt: pair (.*) flips and is not in", done.stderr, re.M)
+    assert found == {"single_upsets": 0, "qcrit_single_min_fC": 1000, "pair_upsets": 13, "sensitive_pairs": 11,
+                     "unlisted_pairs": len(unlisted), "other_upsets": 0}
+    stacked = set(re.findall(r"^strike_latch tt: pair (\S*n\d\S*), .*stored (\d), 1000 fC: upset", done.stderr, re.M))
+    assert stacked == {("x2+n0", "1"), ("x3+n0", "1"), ("x0+n2", "1"), ("x1+n2", "1"), ("n0+n2", "1")}
     assert "bisect" not in done.stderr
 
 
@@ -611,6 +619,48 @@ def test_other_strikes_pull_both_ways():
         assert {(case.nodes, case.phase, case.stored, strike.pulls(cell, case)) for case in others} == {
             ((node,), phase, stored, (pull,)) for node in cell.others for phase in cell.phases
             for stored in (0, 1) for pull in (0, 1)}
+
+
+def test_stack_pairs_take_each_latch_with_its_stack_nodes():
+    # The flop's master holds while CK is high with G0, G2 (n) and H0, H2 (p) in its stacks, the
+    # slave while CK is low with F0 and F2 (n); the latch with N0 and N2 (n)
+    pools = {(DFFR.name, "high"): {"m0", "m1", "m2", "m3", "g0", "g2", "h0", "h2"},
+             (DFFR.name, "low"): {"s0", "s1", "s2", "s3", "f0", "f2"},
+             (LATCH.name, "opaque"): {"x0", "x1", "x2", "x3", "n0", "n2"}}
+    for cell in (LATCH, DFFR):
+        stacked = [case for case in strike.cases(cell) if case.kind == "pair" and case.pull]
+        want = set()
+        for (owner, phase), pool in pools.items():
+            if owner == cell.name:
+                rings = pool - N_STACK - P_STACK
+                want |= {(frozenset((a, b)), phase, stored) for a in pool for b in pool
+                         if a < b and not {a, b} <= rings for stored in (0, 1)}
+        got = [(frozenset(case.nodes), case.phase, case.stored) for case in stacked]
+        assert len(got) == len(set(got)) and set(got) == want, cell.name
+        for case in stacked:
+            want_pull = tuple(level_at_strike(node, case.phase, case.stored) for node in case.nodes)
+            assert strike.pulls(cell, case) == case.pull == want_pull, case.name
+    # 22 master and 9 slave pairs with a stack node, each for both stored values
+    assert len([case for case in strike.cases(DFFR) if case.kind == "pair" and case.pull]) == 2 * (22 + 9)
+
+
+def test_stack_pair_names_and_texts_say_each_pull():
+    case = next(case for case in strike.cases(DFFR) if case.kind == "pair" and set(case.nodes) == {"g0", "m2"}
+                and case.stored == 0)
+    assert case.name == "p_m2_g0_hi_v0_dd"
+    assert case.describe() == "pair m2+g0, pulled down and pulled down, high, stored 0, 1000 fC"
+    case = next(case for case in strike.cases(DFFR) if case.kind == "pair" and set(case.nodes) == {"h0", "m1"}
+                and case.stored == 1)
+    assert case.pull == (1, 0)
+
+
+def test_stack_pair_flipping_is_counted_and_listable(tmp_path, monkeypatch, capsys):
+    # G0+M2 flips with Q = 0 and H0+H2 with Q = 1; the list holds h0 h2 only
+    signoff(monkeypatch, tmp_path, netlist_for(DFFR, tmp_path), "h2 h0\n")
+    runner = fake_ngspice(DFFR, critical_of({"p_m2_g0_hi_v0_dd": 600.0, "p_h0_h2_hi_v1_uu": 600.0}))
+    found = strike.measure(DFFR, runner)
+    assert (found["pair_upsets"], found["sensitive_pairs"], found["unlisted_pairs"]) == (2, 2, 1)
+    assert "pair g0 m2 flips and is not in" in capsys.readouterr().err
 
 
 def test_latch_levels_by_hand():
