@@ -20,9 +20,11 @@ OUT_N, OUT_P = 0.50, 0.74
 # Devices per row: (first column, template, parameters, name). Lower half: the DICE ring in four
 # bands, five columns apart, so that drains of two nodes never come within 2.0 um, in the order
 # X1, X0, X2, X3 from left to right; X0's and X2's pull-downs are stacks, the cut-off gate on the
-# VSS side. Upper half: the access gates over X0 and X2, the output inverters over X1 and X3.
+# VSS side, and each stack's middle node lies on the side away from the other one's drain, because
+# a strike that pulls N0 or N2 below VSS acts on X0 or X2. Upper half: the access gates over X0 and
+# X2, the output inverters over X1 and X3.
 LOWER_N = [(1, "mos_nf1", {"gate": "right"}, "MN1"), (4, "mos_stack", {}, "MN0C MN0"),
-           (9, "mos_stack", {}, "MN2C MN2"), (15, "mos_nf1", {"gate": "left"}, "MN3")]
+           (11, "mos_stack", {}, "MN2 MN2C"), (15, "mos_nf1", {"gate": "left"}, "MN3")]
 LOWER_P = [(1, "mos_nf1", {"gate": "right", "reach": 2}, "MP1"), (6, "mos_nf1", {"gate": "right"}, "MP0"),
            (11, "mos_nf1", {"gate": "right"}, "MP2"), (14, "mos_nf1", {"gate": "left", "reach": 2}, "MP3")]
 UPPER_P = [(1, "mos_nf1", {"gate": "left", "w": OUT_P}, "MQ0P"),
@@ -33,7 +35,7 @@ UPPER_N = [(1, "mos_nf1", {"gate": "left", "w": OUT_N}, "MQ0N"),
            (5, "mos_nf1", {"gate": "right", "reach": 2, "w": ACCESS_N}, "MT0N"),
            (10, "mos_nf1", {"gate": "right", "reach": 2, "w": ACCESS_N}, "MT1N"),
            (15, "mos_nf1", {"gate": "right", "w": OUT_N}, "MQ1N")]
-SOURCES_N = (2, 4, 9, 15)                 # ring NMOS sources, to VSS
+SOURCES_N = (2, 4, 13, 15)                # ring NMOS sources, to VSS
 SOURCES_P = (2, 7, 12, 15)                # ring PMOS sources, to VDD
 
 # Cross-coupled nets on Metal3 tracks of the lower half; D on a Metal3 track of the upper half
@@ -47,10 +49,11 @@ LINKS = {1: 13, 6: 11, 11: 11, 16: 13}   # drain column -> upper Via1 track (acc
 
 # The stacks' ring gates have their contacts over the X0 and X2 drains, led on Metal1 to the Metal2
 # column beside them; there the drains rise on Metal2 from the NMOS contacts to the PMOS strap.
-# The cut-off gates' contacts rise on Metal2 to the G0_N and G1_N pins.
+# The cut-off gates' contacts, on track 4, reach the G0_N and G1_N pins' Metal2 columns, G1_N's on
+# Metal3 along track 4.
 ESCAPES = {6: 5, 11: 10}                  # drain column -> column of the gate's Via1, track 4
 DRAIN_VIA = 2                             # Metal1 track of the Via1 on a stack's NMOS drain
-CUTOFFS = ("G0_N", "G1_N")                # pins whose column also holds a cut-off gate's contact
+CUTOFFS = {"G0_N": 4, "G1_N": 13}         # pin -> column of its cut-off gate's contact
 CUTOFF_TRACK = 4
 PINS_M2 = [("Q0", 2, 12), ("G0_N", 4, 12), ("G0", 7, 14), ("G1_N", 9, 12), ("G1", 12, 14), ("Q1", 15, 12)]
 D_COLUMNS = (5, 10)                       # access gates' D, joined on the D track
@@ -163,6 +166,16 @@ class Latch:
             self.b.rect("Metal1.drawing", cx - 145, middle - half, cx + 145, middle + half)
             self.s.via1(col, DRAIN_VIA)
 
+    def cutoff(self, pad: int, pin: int):
+        """A cut-off gate's contact on track 4, led on Metal3 to its pin's column where it lies elsewhere."""
+        self.s.gate_pad(pad, CUTOFF_TRACK)
+        if pad != pin:
+            y = self.s.track_y(CUTOFF_TRACK)
+            self.s.m2(pad, y, y)
+            for col in (pad, pin):
+                self.s.via2(col, CUTOFF_TRACK)
+            self.s.m3(CUTOFF_TRACK, min(pad, pin), max(pad, pin))
+
     def access(self):
         """The access gates' D on Metal3, their gate contacts up to the pins."""
         d = NET_TRACK["D"]
@@ -179,7 +192,7 @@ class Latch:
                 self.s.gate_pad(col, track)
             low = CUTOFF_TRACK if name in CUTOFFS else track
             if name in CUTOFFS:
-                self.s.gate_pad(col, CUTOFF_TRACK)
+                self.cutoff(CUTOFFS[name], col)
             lo, hi = self.s.m2(col, self.s.track_y(low), self.s.track_y(16))
             cx = self.s.column_x(col)
             self.b.pin("Metal2", name, cx - 100, lo, cx + 100, hi)
