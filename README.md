@@ -57,13 +57,13 @@ run folder afterwards.
 | `benches/dffr_a1.py` | `dhs_dffr_dice` | `single_copy_changes`, `both_copy_writes`, `both_reset_clears` | the idle flop with D ≠ Q while one clock copy alone pulses for 150 ps and 1 ns, or one reset copy alone is low for 1 ns (each copy, both stored values), and while both copies write or clear together |
 | `benches/mos_pairs.py SCHEMATIC` | `dhs_mos_pairs` | `drive_ratio_min`, `drive_ratio_max`, `nets_compared`, `nets_missing` | every gate on and the source/drain nets alternately at 0 and VDD, one operating point of the extracted array and one of its schematic; net currents matched by rank, because Magic names the array's nets by place |
 | `benches/clkdrv.sp` with `benches/clkdrv.py` | `dhs_clkdrv_sp` driving eight `dhs_dffr_dice` | `crossing_skew_ps`, `gap_ck0_rise_ps` and the other three gaps, `copy_skew_ps`, `clk_to_ck_ps`, `charge_rise_fc`, `charge_fall_fc`, `peak_rise_ma`, `peak_fall_ma` | a deck bench: the driver with 10 fF of track a phase and 10 fF on each Q, a 5 ns clock with 50 ps ramps; the post script reads the waveforms and gives, for every CLK edge after the first 2 ns, the gap between the 50 % crossings of CK_k_N and CK_k (signed, CK_k_N's less CK_k's), the largest gap between CK0 and CK1, and the driver's own supply charge and peak from 0.1 ns before each edge to 2.3 ns after it |
-| `benches/strike.py CELL` | `dhs_latch_dice`, `dhs_dffr_dice`, the kit's `sg13g2_dfrbp_1` | `single_upsets`, `qcrit_single_min_fC` (the kit's: `qcrit_min_fC`), `pair_upsets`, `sensitive_pairs`, `unlisted_pairs`, `other_upsets`, and for the flop `qcrit_pair_min_fC` and `edge_strike_upsets` | single-event strikes (double exponential, rise 2 ps, fall 50 ps) at 1000 fC on every storage node, every pair of them, the other nodes that touch a ring, and, in the flop, every storage node 0.1 ns before its latch closes; a critical charge by 7-step log bisection where a single node (or a flop's pair) flips |
+| `benches/strike.py CELL` | `dhs_latch_dice`, `dhs_dffr_dice`, the kit's `sg13g2_dfrbp_1` | `single_upsets`, `qcrit_single_min_fC` (the kit's: `qcrit_min_fC`), `pair_upsets`, `sensitive_pairs`, `unlisted_pairs`, `other_upsets`, and for the flop `qcrit_pair_min_fC` and `edge_strike_upsets` | single-event strikes (double exponential, rise 2 ps, fall 50 ps) at 1000 fC on every storage node, every pair of them, every pair of a stack node (G0, G2, H0, H2 and F0, F2 of the flop, N0 and N2 of the latch) with a node of the latch that holds, struck in the sense of its diffusion, the other nodes that touch a ring, and, in the flop, every storage node 0.1 ns before its latch closes; a critical charge by 7-step log bisection where a single node (or a flop's pair) flips |
 | `benches/spacing.py` | `dhs_latch_dice`, `dhs_dffr_dice`, `dhs_clkdrv_sp` | `latch_pair_min_um`, `dffr_pair_min_um`, `clkdrv_pair_min_um` | no corner bears on it: each cell's GDS is extracted with KLayout and compared with its CDL, which names every layout net; for each pair of `cells/<cell>/<cell>.pairs` the least Euclidean distance between the two nets' drain diffusions (Activ less GatPoly, the pieces that touch a gate); each listed net's drain area must agree within 1 % with the Magic-extracted netlist that `signoff` hands the bench |
 
-`make hardening` extracts the struck cells with `signoff extract`, runs the strike bench on them at tt
-and ss through `benches/hardening.py`, and writes the pair lists `cells/<cell>/<cell>.pairs` and
-`reports/hardening.md`. Each pair list holds every pair within each DICE latch and every pair across
-latches that flips. The strike bench counts a pair that flips and is missing from the list in
+`make hardening` extracts the struck cells with `signoff extract`, runs the strike bench on them at tt,
+ss and ff through `benches/hardening.py`, and writes the pair lists `cells/<cell>/<cell>.pairs` and
+`reports/hardening.md`. Each pair list holds every pair within each DICE latch, and every pair that
+flips across latches or of a stack node with a node of its latch. The strike bench counts a pair that flips and is missing from the list in
 `unlisted_pairs`, so run `make hardening` again after a change to a latch or a flop and commit what
 it writes.
 
