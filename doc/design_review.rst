@@ -12,7 +12,7 @@ which names each finding where it applies. Findings F1 to F5 came up while the f
 from its ngspice runs and from ``signoff``'s checks of its layout. Findings T1 to T3 came up with the
 shared-column templates, from their template array and the column count. Findings K1 to K5 came up
 with the clock driver, from its study and from its bench on the extracted cell. Finding W1 came from
-writing the latch from a kit buffer.
+writing the latch from a kit buffer, and P1 from striking stack nodes in pairs.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -497,3 +497,9 @@ names the item of the architecture, section 14, that builds its test, and that p
      - high
      - MN0C and MN2C (gates G0_N, G1_N) cut those pull-downs from VSS while their copy writes.
      - Row ``latch_write_missed``.
+   * - P1
+     - Stack nodes were struck alone only. G0, G2, F0, F2 pulled down or H0, H2 pushed up, with a
+       node of their latch, flip the flop: 15 unlisted pairs. The latch's N0, N2 add four.
+     - high
+     - Struck in pairs; the pair lists hold those that flip.
+     - Rows ``dffr_unlisted_pairs``, ``latch_unlisted_pairs``.

@@ -182,20 +182,24 @@ from every other node's drain in both rows.
 X0's and X2's pull-downs are stacks: MN0C (gate G0_N) stands between MN0 and VSS, and MN2C (gate
 G1_N) between MN2 and VSS. While a copy writes its node, that node's pull-down is cut from VSS, so D
 takes X0 and X2 without a fight against the ring. The cut-off sits on the VSS side, so the stack's
-middle node (N0, N2) is held at VSS while the latch holds and keeps no state; the strike bench
-strikes it as an other node. In X1 and X3 a strap joins the NMOS and PMOS drains on Metal1; in X0
-and X2 the ring gate's contact lies over the drain column and is led on Metal1 to the column
-beside it, and the NMOS drain rises on Metal2 to the PMOS strap.
+middle node (N0, N2) is held at VSS while the latch holds. A strike that pulls it below VSS while
+the latch holds 1 turns MN0 or MN2 on and acts on X0 or X2, so N0 and N2 are struck in pairs with
+the ring nodes and stand in the pair list where they flip the latch. Each stack's middle node lies
+on the side of its drain column away from the other stack's node: N0 in column 5 (towards X1), N2
+in column 12 (towards X3). In X1 and X3 a strap joins the NMOS and PMOS drains on Metal1; in X0 and
+X2 the ring gate's contact lies over the drain column and is led on Metal1 to the column beside it,
+and the NMOS drain rises on Metal2 to the PMOS strap.
 
 | columns | lower NMOS row | lower PMOS row | upper PMOS row | upper NMOS row |
 |---|---|---|---|---|
 | 1 to 3 | MN1 (X1) | MP1 (X1), gate contact in 3 | MQ0P (Q0 in 2) | MQ0N (Q0 in 2) |
 | 4 to 7 | MN0C (VSS in 4), MN0 (X0 in 6) | MP0 (X0) | MT0P (X0 in 6, D in 5) | MT0N (X0 in 6, D in 5) |
-| 9 to 12 | MN2C (VSS in 9), MN2 (X2 in 11) | MP2 (X2) | MT1P (X2 in 11, D in 10) | MT1N (X2 in 11, D in 10) |
+| 9 to 13 | MN2 (X2 in 11), MN2C (VSS in 13) | MP2 (X2) | MT1P (X2 in 11, D in 10) | MT1N (X2 in 11, D in 10) |
 | 14 to 16 | MN3 (X3) | MP3 (X3), gate contact in 14 | MQ1P (Q1 in 15) | MQ1N (Q1 in 15) |
 
 The ring's four nodes cross on Metal3 tracks 3, 5, 6 and 7 of the lower half (X3, X2, X1 and X0),
-which the LEF lists as obstructions. Columns 0 and 17 hold the supply stacks.
+and MN2C's gate contact (column 13) reaches G1_N's column on track 4; the LEF lists them as
+obstructions. Columns 0 and 17 hold the supply stacks.
 
 | pin | layer | track or column |
 |---|---|---|
@@ -208,12 +212,19 @@ A bank reaches the Metal2 pins on Metal3 tracks 11 to 14.
 
 | drains | least edge-to-edge distance |
 |---|---|
-| X0 and X1, X0 and X2, X2 and X3 | 2.105 |
+| X0 and X2 | 2.040 |
+| X0 and X1 | 2.105 |
+| X2 and X3 | 2.170 |
 | X0 and X3, X1 and X2 | 4.655 |
 | X1 and X3 | 7.270 |
+| N2 and X0 | 2.615 |
+| N0 and N2 | 3.190 |
+| N0 and X3, N2 and X1 | 5.230 |
 | Q0 and Q1 | 6.120 |
 
-The distances come from the spacing bench (`make spacing` at commit dbacab9, `reports/spacing.md`).
+The distances come from the spacing bench (`make spacing` at commit 5d791ff, `reports/spacing.md`).
+X0 and X2 lie at the least that five columns keep, because X2's stack runs from its drain column
+away from X0, so X2's NMOS drain diffusion reaches towards X0.
 
 You can drive D from a drive-1 kit gate: the latch takes both values from `sg13g2_buf_1` at tt, ss
 and ff, each at -40, 25 and 125 C. With both copies open, D from `sg13g2_buf_1` and 5 fF and an
@@ -304,10 +315,11 @@ The two copies of each net are 6 to 10 tracks apart, at least 2.32 um edge to ed
 | neighbouring slave nodes (S0 and S3, S1 and S2) | 0.960, 0.962 |
 | master and slave nodes (M1 and S1, M1 and S2, M2 and S2) | 1.02, 1.087, 1.595 |
 | data-inverter outputs DN0 and DN1 | 1.154 |
+| a stack node and a node of its latch (G0, G2, H0, H2 and F0, F2, the 15 listed pairs) | 3.225 to 7.240 |
 
-The pairs within each latch come from the spacing bench (`make spacing` at commit 196c2e2,
-`reports/spacing.md`), and the master-slave and data-inverter distances, which the pair list does
-not hold, from a KLayout net extraction of the 30 X flop on 2026-12-19. S1 and S2 lie diagonally,
+The pairs within each latch come from the spacing bench (`make spacing` at commit 196c2e2, and the
+stack-node pairs at commit 5d791ff, `reports/spacing.md`), and the master-slave and data-inverter
+distances, which the pair list does not hold, from a KLayout net extraction of the 30 X flop on 2026-12-19. S1 and S2 lie diagonally,
 so their distance is measured corner to corner. At ss the slave of the extracted flop takes a 1 from a
 clock pulse of both copies that lasts 500 ps, and not from one of 300 ps (`reports/dffr-transfer.md`).
 
