@@ -276,11 +276,11 @@ def test_unknown_argument_fails(capsys):
 def test_latch_x0_x2_from_columns(tech, tmp_path):
     """X0 and X2 of the 18 X latch, from its columns (X = 0.51 um).
 
-    X0's drains lie in column 6 and X2's in column 11, in every row. In the lower PMOS row both
-    gates lie on the right of their drains, so X0's diffusion starts at the column's left edge and
-    ends 0.065 um short of 7 X, and X2's starts at 11 X: (11 - 7) X + 0.065 = 2.105 um. In the
-    other rows both gates lie on the left, which gives the same distance. Across the ntap band the
-    two nets are farther apart.
+    X0's drains lie in column 6 and X2's in column 11, in every row. In the lower NMOS row X0's
+    stack has its gates on X0's left and X2's stack on X2's right, so X0's diffusion ends at the
+    right edge of column 6 (7 X) and X2's starts at the left edge of column 11 (11 X):
+    (11 - 7) X = 2.040 um. In the lower PMOS row both gates lie on the right of their drains, which
+    gives (11 - 7) X + 0.065 = 2.105 um, and across the ntap band the two nets are farther apart.
     """
     gds = tmp_path / "dhs_latch_dice.gds"
     done = subprocess.run([sys.executable, str(LATCH / "dhs_latch_dice.py"), str(gds)], cwd=ROOT,
@@ -288,4 +288,4 @@ def test_latch_x0_x2_from_columns(tech, tmp_path):
     assert done.returncode == 0, done.stderr
     found = spacing.measure_cell("dhs_latch_dice", gds, LATCH / "dhs_latch_dice.cdl",
                                  LATCH / "dhs_latch_dice.pairs", tech)
-    assert distances(found)[("X0", "X2")] == pytest.approx((11 - 7) * 0.51 + 0.065, abs=0.001)
+    assert distances(found)[("X0", "X2")] == pytest.approx((11 - 7) * 0.51, abs=0.001)
