@@ -215,7 +215,8 @@ def stack_pairs(cell: Cell) -> list[Case]:
                 continue
             for v in (0, 1):
                 (_, levels), _ = before_after(cell, Case("pair", pair, v, phase))
-                found.append(Case("pair", pair, v, phase, tuple(pulls_of.get(node, levels.get(node)) for node in pair)))
+                pull = tuple(pulls_of[node] if node in pulls_of else levels[node] for node in pair)
+                found.append(Case("pair", pair, v, phase, pull))
     return found
 
 
