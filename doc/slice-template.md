@@ -230,13 +230,13 @@ You can drive D from a drive-1 kit gate: the latch takes both values from `sg13g
 and ff, each at -40, 25 and 125 C. With both copies open, D from `sg13g2_buf_1` and 5 fF and an
 `sg13g2_inv_1` on each output, the extracted latch passes D to the later of Q0 and Q1 in these
 times (D rising / D falling, in ps; the `latch_write` bench in `signoff run signoff/dhs.toml` at
-commit 4feff01, row `latch_write_missed`):
+commit 74af9bc, row `latch_write_missed`):
 
 | corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt, 1.20 V | 268.5 / 426.3 | 270.1 / 415.4 | 271.2 / 426.3 |
-| ss, 1.08 V | 476.4 / 863.2 | 470.1 / 768.5 | 450.9 / 725.5 |
-| ff, 1.32 V | 166.9 / 269.6 | 171.1 / 274.5 | 178.3 / 298.4 |
+| tt, 1.20 V | 270.4 / 426.5 | 272.0 / 416.0 | 272.9 / 427.6 |
+| ss, 1.08 V | 480.2 / 852.5 | 473.8 / 764.6 | 454.1 / 725.5 |
+| ff, 1.32 V | 168.0 / 270.5 | 172.1 / 275.5 | 179.2 / 299.6 |
 
 A 0 is slower than a 1 because MP0 and MP2 stay on the ring while their copy writes: D pulls X0
 and X2 down through the access gates against them.
