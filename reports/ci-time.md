@@ -1,29 +1,32 @@
-<!-- Copied from build/ci-time.md, which .ci/run generates; this run: a clean clone of main with ../shared beside it, HOME empty, CI=true, under taskset -c 0,1 (two cores of eight, D7). The strike table below is from the earlier run it names. -->
+<!-- Copied from build/ci-time.md, which .ci/run generates; this run: a clean clone of main with ../shared beside it, HOME empty, CI=true, under taskset -c 0,1 (two cores of eight, D7). The strike table below is counted from the same run's folders. -->
 # CI time, measured on 2 cores
 
 Command: `d=$(mktemp -d); cp -r ../shared $d/shared; git clone -q . $d/p; (cd $d/p && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`.
-Run at commit e1975a1 on 2026-12-20. Budget: 60 minutes on 2 cores (D7). Verdict of that run: SIGNOFF OPEN (every failing item pending), exit 0. Only short scripts ran on the other cores meanwhile.
+Run at commit fcc772b on 2026-12-20. Budget: 60 minutes on 2 cores (D7). Verdict of that run: SIGNOFF OPEN (every failing item pending), exit 0. Only short scripts ran on the other cores meanwhile.
 
 | stage | seconds | exit |
 |---|---:|---:|
-| unit-tests | 79 | 0 |
-| build-views | 9 | 0 |
-| signoff-dhs | 565 | 0 |
-| ci total (with installs) | 654 | 0 |
+| unit-tests | 180 | 0 |
+| build-views | 15 | 0 |
+| signoff-dhs | 1332 | 0 |
+| ci total (with installs) | 1527 | 0 |
 
-Stages: unit-tests is `pytest tests` (557 tests); build-views is `make all` (GDS and LEF of dhs_endtap, dhs_latch_dice, dhs_dffr_dice, dhs_clkdrv_sp and the template array dhs_mos_pairs, and the array's generated schematic); signoff-dhs is `signoff run signoff/dhs.toml`, whole, with its five fault runs. The clock driver and its `clkdrv` bench (the driver with eight extracted flops, at tt and ss) came in at d17c5fb. The run before them, at 6935bef under taskset -c 2,3, took 565 s in all and 495 s in signoff-dhs. The run at fff4a46, while the clock driver study ran on cores 2 to 5, took 1096 s in all and 974 s in signoff-dhs. The spacing bench and the 18 X latch came in at e1975a1.
+Stages: unit-tests is `pytest tests` (588 tests); build-views is `make all` (GDS and LEF of dhs_endtap, dhs_latch_dice, dhs_dffr_dice, dhs_clkdrv_sp and the template array dhs_mos_pairs, and the array's generated schematic); signoff-dhs is `signoff run signoff/dhs.toml`, whole, with its five fault runs. Since the run at e1975a1 (654 s in all, 565 s in signoff-dhs), `signoff/dhs.toml` runs every row at a third corner, ff (1.32 V, -40 C), the `latch_write` bench runs at three temperatures a corner, and the strike bench strikes stack nodes in pairs. A run at fe9f966, with the ff corner and before the stack pairs, took 1377 s in all and 1188 s in signoff-dhs.
 
 ## Strike benches inside signoff-dhs
 
-Measured in the run at e9e2aa5. `signoff` runs each bench once a corner, two at a time on 2 cores. Each row is one bench at one corner, from its first deck to its last file.
+Counted from the run's folders `build/signoff/dhs/spec/<bench>/<corner>`: decks are the deck folders, transients the runs that the bench's log names, and seconds run from the first deck's file to the last file written. `signoff` runs each bench once a corner, two at a time on 2 cores.
 
 | bench | corner | decks | transients | seconds |
 |---|---|---:|---:|---:|
-| strike_latch | tt | 2 | 28 | 9 |
-| strike_latch | ss | 2 | 28 | 9 |
-| strike_dffr | tt | 23 | 317 | 307 |
-| strike_dffr | ss | 23 | 290 | 277 |
-| strike_kit | tt | 8 | 40 | 25 |
-| strike_kit | ss | 8 | 43 | 26 |
+| strike_latch | tt | 4 | 54 | 17 |
+| strike_latch | ss | 4 | 54 | 16 |
+| strike_latch | ff | 4 | 54 | 13 |
+| strike_dffr | tt | 31 | 438 | 435 |
+| strike_dffr | ss | 29 | 387 | 403 |
+| strike_dffr | ff | 30 | 420 | 304 |
+| strike_kit | tt | 8 | 40 | 16 |
+| strike_kit | ss | 8 | 43 | 18 |
+| strike_kit | ff | 8 | 32 | 14 |
 
-The flop's 248 ceiling runs take 16 decks. The rest are its pairs' bisection, which stops refining a bracket that can no longer hold the least charge. The fault run `cut_cross_couple_strike` runs strike_latch alone and stops before its first deck (see `signoff/pending`).
+The flop's 310 ceiling runs take 20 decks. The rest are its pairs' bisection, which stops refining a bracket that can no longer hold the least charge. The fault run `cut_cross_couple_strike` runs strike_latch alone and stops before its first deck (see `signoff/pending`).
