@@ -7,13 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from dhs import spice  # noqa: E402
 from dhs.spice import SpiceError, bench_env, bench_file, bench_main, bench_vdd, level, run  # noqa: E402
 from dhs.waves import Waves, crossings, value_at  # noqa: E402
-
-CELL = "dhs_latch_dice"
-PORTS = ("D", "G0", "G0_N", "G1", "G1_N", "Q0", "Q1", "VDD", "VSS")
-NODES = ("x0", "x1", "x2", "x3", "q0", "q1")
+from latch_a1 import CELL, NODES, PORTS, held  # noqa: E402
 
 # D's driver, each output's load: a kit inverter and 5 fF
 DRIVER, LOAD, LOAD_FF = "sg13g2_buf_1", "sg13g2_inv_1", 5.0
@@ -37,11 +35,6 @@ class Case:
 
 
 CASES = (Case("w1", 0), Case("w0", 1))
-
-
-def held(value: int) -> dict[str, int]:
-    """Levels of the nodes and outputs while the latch holds value."""
-    return {"x0": value, "x1": 1 - value, "x2": value, "x3": 1 - value, "q0": value, "q1": value}
 
 
 def stdcell() -> Path:

@@ -89,6 +89,12 @@ def refused(done, message):
     assert message in done.stderr, done.stderr
 
 
+def numbers(done):
+    """Figure -> value as a float, for benches that print decimals."""
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
 def figures(done):
     assert done.returncode == 0, done.stderr
     pairs = [line.split(" = ") for line in done.stdout.splitlines()]

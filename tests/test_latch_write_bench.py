@@ -26,11 +26,6 @@ def run_bench(tmp_path, netlist, corner="tt", **changes):
     return benchkit.run_bench(BENCH, tmp_path, netlist, corner, **changes)
 
 
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-
-
 def ideal(tmp_path, **params):
     """The ideal stand-in with its parameters replaced (delays in ps)."""
     text = IDEAL.read_text()
@@ -47,7 +42,7 @@ def ideal(tmp_path, **params):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_schematic_takes_both_values(tmp_path, corner):
-    found = figures(run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), corner))
+    found = benchkit.numbers(run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"), corner))
     print(f"latch_write schematic at {corner}: {found}")
     assert found["missed_writes"] == 0
     assert 50 < found["d_to_q_w1_ps"] < 1000
@@ -57,7 +52,7 @@ def test_schematic_takes_both_values(tmp_path, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_latch_without_cutoff_misses_the_write_of_1(tmp_path, corner):
     done = run_bench(tmp_path, NO_CUTOFF, corner)
-    found = figures(done)
+    found = benchkit.numbers(done)
     assert found["missed_writes"] == 1
     assert "d_to_q_w1_ps" not in found and "d_to_q_w0_ps" in found
     assert re.search(rf"^latch_write {corner}: write 1 over a stored 0: .* not written$", done.stderr, re.M)
@@ -77,7 +72,7 @@ def test_no_cutoff_case_is_the_latch_without_mn0c_and_mn2c(tmp_path):
 
 def test_rise_from_q0_and_fall_from_q1(tmp_path):
     print("latch_write: Q0 rises after 200 ps and falls after 100 ps, Q1 after 120 and 250 ps")
-    found = figures(run_bench(tmp_path, ideal(tmp_path)))
+    found = benchkit.numbers(run_bench(tmp_path, ideal(tmp_path)))
     assert found["missed_writes"] == 0
     assert found["d_to_q_w1_ps"] == pytest.approx(200, abs=3)
     assert found["d_to_q_w0_ps"] == pytest.approx(250, abs=3)
@@ -85,7 +80,8 @@ def test_rise_from_q0_and_fall_from_q1(tmp_path):
 
 def test_rise_from_q1_and_fall_from_q0(tmp_path):
     print("latch_write: Q1 rises after 200 ps and falls after 100 ps, Q0 after 120 and 250 ps")
-    found = figures(run_bench(tmp_path, ideal(tmp_path, dq0a=120, dq0b=250, and0=0, dq1a=100, dq1b=200, and1=1)))
+    netlist = ideal(tmp_path, dq0a=120, dq0b=250, and0=0, dq1a=100, dq1b=200, and1=1)
+    found = benchkit.numbers(run_bench(tmp_path, netlist))
     assert found["d_to_q_w1_ps"] == pytest.approx(200, abs=3)
     assert found["d_to_q_w0_ps"] == pytest.approx(250, abs=3)
 
@@ -95,13 +91,13 @@ def test_rise_from_q1_and_fall_from_q0(tmp_path):
 @pytest.mark.parametrize("top, missed", [(0.79, 2), (0.81, 0)])
 def test_level_just_past_the_limit(tmp_path, top, missed):
     done = run_bench(tmp_path, ideal(tmp_path, top=top))
-    assert figures(done)["missed_writes"] == missed
+    assert benchkit.numbers(done)["missed_writes"] == missed
 
 
 @pytest.mark.parametrize("late, missed", [(19600, 0), (19800, 1)])
 def test_write_just_inside_and_past_the_window(tmp_path, late, missed):
     # Q0 rises after its longer line; D crosses half way about 0.25 ns into the run of 20 ns
-    found = figures(run_bench(tmp_path, ideal(tmp_path, dq0b=late)))
+    found = benchkit.numbers(run_bench(tmp_path, ideal(tmp_path, dq0b=late)))
     assert found["missed_writes"] == missed
     if missed:
         assert "d_to_q_w1_ps" not in found

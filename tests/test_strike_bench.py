@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 import benchkit
-from benchkit import output, replace, signoff_env
+from benchkit import numbers, output, replace, signoff_env
 from dhs import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,11 +53,10 @@ def run_bench(tmp_path, netlist, cell="dhs_latch_dice", corner="tt", **changes):
     return benchkit.run_bench(BENCH, tmp_path, netlist, corner, args=(cell,), **changes)
 
 
-def numbers(done):
-    """Figure -> value; the strike bench prints charges with decimals, so benchkit.figures won't do."""
-    assert done.returncode == 0, done.stderr
-    pairs = [line.split(" = ") for line in done.stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
+def flipped_pairs(done):
+    """The pairs whose strike upsets the cell, read from the bench's upset lines."""
+    found = re.findall(r"^strike_\w+ \w+: pair (\S+?),.*: upset", done.stderr, re.M)
+    return {frozenset(pair.split("+")) for pair in found}
 
 
 def fails(done):
@@ -158,7 +157,8 @@ def test_weak_ring_flips_at_low_charge(tmp_path):
     assert 10 < found["qcrit_single_min_fC"] < 15
     assert found["pair_upsets"] == 28
     assert found["sensitive_pairs"] == 14
-    assert found["unlisted_pairs"] == len(re.findall(r"^strike_latch tt: pair .* flips and is not in", done.stderr, re.M))
+    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.listable)
+    assert found["unlisted_pairs"] == len(flipped_pairs(done) - listed)
     assert found["other_upsets"] == 0
 
     # Seven bisection rounds, and the figure lies in the least bracket printed
@@ -177,9 +177,9 @@ def test_schematic_holds_every_single_strike(tmp_path):
     # Nothing is bisected.
     done = run_bench(tmp_path, schematic(tmp_path / "dhs_latch_dice.spice"))
     found = numbers(done)
-    unlisted = re.findall(r"^strike_latch tt: pair (.*) flips and is not in", done.stderr, re.M)
+    listed = strike.read_pairs(strike.pairs_file(LATCH), LATCH.listable)
     assert found == {"single_upsets": 0, "qcrit_single_min_fC": 1000, "pair_upsets": 13, "sensitive_pairs": 11,
-                     "unlisted_pairs": len(unlisted), "other_upsets": 0}
+                     "unlisted_pairs": len(flipped_pairs(done) - listed), "other_upsets": 0}
     stacked = set(re.findall(r"^strike_latch tt: pair (\S*n\d\S*), .*stored (\d), 1000 fC: upset", done.stderr, re.M))
     assert stacked == {("x2+n0", "1"), ("x3+n0", "1"), ("x0+n2", "1"), ("x1+n2", "1"), ("n0+n2", "1")}
     assert "bisect" not in done.stderr

@@ -12,11 +12,6 @@ CUT = ROOT / "tests/cases/dhs_latch_dice_cut_cross_couple.spice"
 PATCH = ROOT / "tests/faults/cut_cross_couple.patch"
 
 
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-
-
 def test_cut_is_the_latch_with_one_gate_off_x0(tmp_path):
     cut = devices(CUT.read_text())
     latch = devices(benchkit.schematic(CDL, tmp_path / "dhs_latch_dice.spice").read_text())
@@ -32,7 +27,7 @@ def test_cut_is_the_latch_with_one_gate_off_x0(tmp_path):
 
 def test_single_strike_upsets_the_cut_latch(tmp_path):
     done = benchkit.run_bench(BENCH, tmp_path, CUT, args=["dhs_latch_dice"])
-    found = figures(done)
+    found = benchkit.numbers(done)
     print(f"cut latch at tt: {found}")
     assert found["single_upsets"] >= 1
     assert found["qcrit_single_min_fC"] < 100
