@@ -226,8 +226,8 @@ The distances come from the spacing bench (`make spacing` at commit 5d791ff, `re
 X0 and X2 lie at the least that five columns keep, because X2's stack runs from its drain column
 away from X0, so X2's NMOS drain diffusion reaches towards X0.
 
-You can drive D from a drive-1 kit gate: the latch takes both values from `sg13g2_buf_1` at tt, ss
-and ff, each at -40, 25 and 125 C. With both copies open, D from `sg13g2_buf_1` and 5 fF and an
+You can drive D from `sg13g2_buf_1`, the kit's weakest buffer: the latch takes both values from it
+at tt, ss and ff, each at -40, 25 and 125 C. With both copies open, D from `sg13g2_buf_1` and 5 fF and an
 `sg13g2_inv_1` on each output, the extracted latch passes D to the later of Q0 and Q1 in these
 times (D rising / D falling, in ps; the `latch_write` bench in `signoff run signoff/dhs.toml` at
 commit 74af9bc, row `latch_write_missed`):
