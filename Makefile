@@ -9,7 +9,7 @@ STAGE  := bash .ci/stage
 
 STRUCK := dhs_latch_dice dhs_dffr_dice sg13g2_dfrbp_1
 
-.PHONY: all deps gds lef cdl publish hardening columns clock-driver spacing test unit signoff clean
+.PHONY: all deps gds lef cdl publish hardening columns clock-driver spacing wide-space test unit signoff clean
 all: deps gds lef cdl
 
 deps: build/.deps
@@ -60,11 +60,16 @@ spacing: gds
 	signoff extract signoff/dhs.toml $(SPACED)
 	$(PYTHON) benches/spacing.py --report $(SPACED:%=--netlist build/extracted/%.spice)
 
+# Wide-line spacing over a run (M1.e, Mn.e) joined across steps, which the kit's deck measures per edge
+wide-space: gds
+	$(PYTHON) -m dhs.wide_space $(GDS)
+
 unit: deps
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q tests
 
 signoff: deps
 	$(STAGE) build-views $(MAKE) --no-print-directory all
+	$(STAGE) wide-space $(MAKE) --no-print-directory wide-space
 	$(STAGE) signoff-dhs signoff run signoff/dhs.toml
 
 test: unit signoff

@@ -323,6 +323,11 @@ class _Mos:
         self.box("Metal1.drawing", px - cnt // 2 - cap, py - cnt // 2, px + cnt // 2 + cap, py + cnt // 2)
 
 
+def rail_edge(kind: str) -> int:
+    """Edge of the row's Metal1 rail, in nm from the template's origin (its rail line)."""
+    return um(TEMPLATE.vss_rail) if kind == "nmos" else um(TEMPLATE.vdd_rail) // 2
+
+
 def shared_reach() -> int:
     """How far a shared side's Activ runs beyond its gate line: half a gate and Act.c."""
     return tech().rule_dbu("Gat.a") // 2 + tech().rule_dbu("Act.c")
@@ -566,7 +571,9 @@ class MosStack(_MosPrimitive):
 
 
 class MosDummy(_MosPrimitive):
-    """Two fingers with gates and every source/drain joined on Metal1: a shorted dummy."""
+    """Two fingers with gates and every source/drain joined on Metal1: a shorted dummy. The joining
+    Metal1, wider than M1.e_w, keeps M1.e from the row's rail; only the contact straps, one column
+    wide each, come nearer."""
     part = "dummy"
 
     @classmethod
@@ -582,7 +589,8 @@ class MosDummy(_MosPrimitive):
         m = self.draw_plan({})
         x0, x1 = self.metal_span({})
         half = m.t.rule_dbu("Cnt.a") // 2
-        m.box("Metal1.drawing", x0, m.low, x1, pad_y(self.kind, m.w) + half)
+        bottom = max(m.low, rail_edge(self.kind) + m.t.rule_dbu("M1.e"))
+        m.box("Metal1.drawing", x0, bottom, x1, pad_y(self.kind, m.w) + half)
 
 
 class MosTap(_MosPrimitive):

@@ -12,7 +12,8 @@ which names each finding where it applies. Findings F1 to F5 came up while the f
 from its ngspice runs and from ``signoff``'s checks of its layout. Findings T1 to T3 came up with the
 shared-column templates, from their template array and the column count. Findings K1 to K5 came up
 with the clock driver, from its study and from its bench on the extracted cell. Finding W1 came from
-writing the latch from a kit buffer, and P1 from striking stack nodes in pairs.
+writing the latch from a kit buffer, and P1 from striking stack nodes in pairs. Finding S1 came
+from issue 33, a run of the kit's wide-line spacing rule outside ``signoff``.
 
 The table gives each finding's failing case, its severity, its fix and the test or run that covers
 it. Severity is high where the case loses or corrupts a stored word or fails sign-off, medium where
@@ -503,3 +504,14 @@ names the item of the architecture, section 14, that builds its test, and that p
      - high
      - Struck in pairs; the pair lists hold those that flip.
      - Rows ``dffr_unlisted_pairs``, ``latch_unlisted_pairs``.
+   * - S1
+     - The Metal1 that joins ``mos_dummy``'s columns, 1.18 um wide, began at the Activ's low edge,
+       0.195 um from the NMOS row's VSS rail, and the array's straps below it 0.18 um: 142 runs
+       of 1.18 um in ``dhs_mos_pairs`` broke M1.e (0.22 um beside a line wider than 0.3 um over
+       more than 1.0 um). The kit's deck in ``signoff``'s drc measures each facing edge alone, and
+       the steps of 0.015 um cut the run into pieces shorter than 1.0 um, so it passed.
+     - high
+     - The joining Metal1 starts M1.e from the rail; only the one-column contact straps come
+       nearer. No cell but the array uses the dummy.
+     - ``make wide-space`` on every cell, its tests, the fault ``dummy_metal_near_rail``, and
+       ``tests/test_primitives.py``. ``plan:drc:wide_space_runs`` stands in ``signoff/pending``.

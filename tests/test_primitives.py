@@ -201,3 +201,22 @@ def test_framework_has_no_function_local_import_of_its_own():
                         raise AssertionError(f"{path.name}:{inner.lineno}: {ast.unparse(inner)}")
                     if isinstance(inner, ast.Import) and any(a.name.startswith("dhs") for a in inner.names):
                         raise AssertionError(f"{path.name}:{inner.lineno}: {ast.unparse(inner)}")
+
+
+def test_rail_edges():
+    assert primitives.rail_edge("nmos") == 540                 # VSS rail [0, 0.54]
+    assert primitives.rail_edge("pmos") == 150                 # VDD rail 0.30 centred on its line
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("width", ["least", "most"])
+def test_dummy_wide_metal_keeps_m1e_from_the_rail(builder, kind, width):
+    w = primitives.width_range(kind)[0 if width == "least" else 1] / 1000
+    cell = builder.template("mos_dummy", kind=kind, w=w)
+    boxes = list(_boxes(cell, builder.layer("Metal1.drawing")))
+    wide = [b for b in boxes if min(b.width(), b.height()) > 300]          # M1.e_w
+    narrow = [b for b in boxes if b not in wide]
+    print(f"{kind} w={w}: wide Metal1 from {[b.bottom for b in wide]}, straps from {[b.bottom for b in narrow]}")
+    assert len(wide) == 1 and wide[0].width() == 1180
+    assert wide[0].bottom - primitives.rail_edge(kind) >= 220                # M1.e
+    assert all(b.width() == 160 for b in narrow if b.bottom < wide[0].bottom)   # single contact straps

@@ -245,7 +245,7 @@ def grow_metal(s: Slice, v, x: int, rail: int, mirror: bool):
     sense = -1 if mirror else 1
     n = um(w)
     m1b, cnt = t.rule_dbu("M1.b"), t.rule_dbu("Cnt.a")
-    rail_edge = um(s.t.vss_rail) if kind == "nmos" else um(s.t.vdd_rail) // 2
+    rail_edge = primitives.rail_edge(kind)
     py = primitives.pad_y(kind, n)
     low = rail_edge + m1b
     high = min(primitives.pad_y(kind, um(width)) for width in WIDTHS[kind]) - cnt // 2 - m1b

@@ -12,7 +12,7 @@ templates). The kit's cells are references for area, delay and power; none is co
 ## Two commands
 
     make          # installs the Python packages the project imports, builds layouts and LEF under build/
-    make test     # the same, then the unit tests and `signoff run signoff/dhs.toml`, whole
+    make test     # the same, then the unit tests, `make wide-space` and `signoff run signoff/dhs.toml`, whole
 
 Both do all set-up on a fresh machine of this kind. CI runs `.ci/run`, which also installs the
 Debian packages the Makefile calls, runs `make test`, prints `signoff/pending` and a stage time table.
@@ -89,7 +89,7 @@ open.
 | path | what it holds |
 |---|---|
 | `tech/sg13g2.yaml` | layer names, grids and via templates; numbers are read from the kit at load time |
-| `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice_template.py` (the slice's numbers), `slice.py` (slice template), `lef.py`, `spice.py`, `waves.py` (wrdata waveforms, crossings, charge) |
+| `dhs/` | the framework: `tech.py` (loader), `grid.py` (grids and builder), `primitives.py` (PCells), `slice_template.py` (the slice's numbers), `slice.py` (slice template), `lef.py`, `spice.py`, `waves.py` (wrdata waveforms, crossings, charge), `wide_space.py` (M1.e and Mn.e over joined runs, `make wide-space`) |
 | `cells/<cell>/` | each cell's generator, CDL (written as source), Verilog model, committed LEF; `dhs_mos_pairs` is the MOS template array, whose schematic `make cdl` generates into `build/cdl/` |
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | `dhs.toml`, the locked limits, `pending` (every unmet figure and every part of the plan not built yet) |

@@ -110,7 +110,7 @@ where the gate contacts of both rows lie. The upper half places the same primiti
 | `mos_nf2` | 3 X | two fingers, gates joined over the middle column |
 | `mos_nf2_split` (pads outer or centre) | 3 X | two fingers over a shared middle contact, each gate with its own contact |
 | `mos_stack` | 3 X | two fingers in series, the middle diffusion uncontacted |
-| `mos_dummy` | 3 X | two fingers with gates and diffusions joined on Metal1 |
+| `mos_dummy` | 3 X | two fingers with gates and diffusions joined on Metal1; the joining Metal1 (1.18 wide) starts M1.e (0.22) from the row's rail, and only the one-column contact straps come nearer |
 | `mos_tap` | 2 X | a body tie in the row, pSD keeping pSD.j and pSD.d from its neighbours |
 
 A gate contact sits over the column left or right of its gate, or on the gate line itself
@@ -145,6 +145,18 @@ schematic is generated with its layout from the same template sequence. `signoff
 every other cell (drc, lvs, pex, lef, original), and its bench compares the extracted array's net
 currents with the schematic's, with every gate on and the source/drain nets alternately at 0 and
 VDD (rows `mos_pairs_drive_low`, `mos_pairs_drive_high`, `mos_pairs_nets`).
+
+### Wide-line spacing over a run
+
+M1.e asks 0.22 between Metal1 lines where one is wider than 0.3 and they face each other over more
+than 1.0 (Mn.e: 0.24, 0.39 and 1.0 on Metal2 to Metal5). The kit's deck, which `signoff`'s drc
+runs, measures each pair of facing edges alone, so a wide line whose facing side is broken by
+small steps passes it however long the whole run. `make wide-space` (`dhs/wide_space.py`) joins the
+gaps under the limit across such steps and fails each cell where a joined gap beside a wide line is
+longer than the run limit; `make test` runs it on every cell before `signoff`. You see each gap's
+centre, run and least space:
+
+    python3 -m dhs.wide_space build/gds/dhs_mos_pairs.gds
 
 ## Node separation and the column budget (D5)
 
