@@ -35,19 +35,35 @@ def runs(region: db.Region, space: int, width: int, run: int) -> list[Run]:
     merged = region.merged()
     # Lines wider than `width`: the kit deck's opening by half the width
     wide = merged.sized(-(width // 2)).sized(width // 2)
-    pairs = merged.space_check(space, False, db.Metrics.Projection)
+    outline = wide.edges()
+    pairs = list(merged.space_check(space, False, db.Metrics.Projection).each())
     out = []
-    for gap in pairs.polygons().merged().each():
-        box = gap.bbox()
-        length = max(box.width(), box.height())
-        if length <= run:
-            continue
+    for group in _joined(pairs, run):
+        box = group.bbox()
         if db.Region(box.enlarged(1, 1)).interacting(wide).is_empty():
             continue
-        across = [p.distance() for p in pairs.each() if p.bbox().touches(box)]
-        centre = box.center()
-        out.append(Run(centre.x / 1000, centre.y / 1000, length / 1000, min(across) / 1000))
+        # Only the pieces with a facing edge on a wide line's outline
+        local = outline.interacting(db.Region(box.enlarged(1, 1)))
+        beside = [p for p in pairs if p.bbox().touches(box)
+                  and any(not (db.Edges([e]) & local).is_empty() for e in (p.first, p.second))]
+        for gap in _joined(beside, run):
+            inside = gap.bbox()
+            across = min(p.distance() for p in beside if p.bbox().touches(inside))
+            centre = inside.center()
+            out.append(Run(centre.x / 1000, centre.y / 1000, _length(inside) / 1000, across / 1000))
     return sorted(out, key=lambda r: (r.x, r.y))
+
+
+def _length(box: db.Box) -> int:
+    return max(box.width(), box.height())
+
+
+def _joined(pairs: list, run: int) -> list[db.Polygon]:
+    """The pairs' gaps merged where they touch, those longer than `run`."""
+    pieces = db.Region()
+    for p in pairs:
+        pieces.insert(p.polygon(0))
+    return [g for g in pieces.merged().each() if _length(g.bbox()) > run]
 
 
 def check(gds: Path, tech=None) -> list[str]:

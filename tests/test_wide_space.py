@@ -121,3 +121,9 @@ def test_two_top_cells_fail(tmp_path):
     gds = write_gds(tmp_path / "two.gds", metal1, [RAIL], cells=("a", "b"))
     with pytest.raises(WideSpaceError, match="2 top cells"):
         wide_space.check(gds)
+
+
+def test_narrow_lines_ending_on_a_wide_one_are_not_beside_it():
+    # Two 0.16 um straps 0.18 um apart over 1.46 um, both joined to the rail: neither is wide, and
+    # their gap ends on the rail
+    assert runs(region(RAIL, (500, 540, 660, 2000), (840, 540, 1000, 2000)), *M1E) == []
