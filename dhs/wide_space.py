@@ -51,7 +51,7 @@ def runs(region: db.Region, space: int, width: int, run: int) -> list[Run]:
             across = min(p.distance() for p in beside if p.bbox().touches(inside))
             centre = inside.center()
             out.append(Run(centre.x / 1000, centre.y / 1000, _length(inside) / 1000, across / 1000))
-    return sorted(out, key=lambda r: (r.x, r.y))
+    return sorted(set(out), key=lambda r: (r.x, r.y))      # groups whose boxes touch share pieces
 
 
 def _length(box: db.Box) -> int:
