@@ -31,39 +31,44 @@ class Run:
 
 def runs(region: db.Region, space: int, width: int, run: int) -> list[Run]:
     """Gaps narrower than `space` beside a line wider than `width`, whose facing run, joined over
-    notches and steps, is longer than `run`; all in database units of 1 nm."""
+    notches and steps, is longer than `run`; all in database units of 1 nm. Runs along x and
+    along y are joined and measured apart."""
     merged = region.merged()
     # Lines wider than `width`: the kit deck's opening by half the width
     wide = merged.sized(-(width // 2)).sized(width // 2)
     outline = wide.edges()
     pairs = list(merged.space_check(space, False, db.Metrics.Projection).each())
-    out = []
-    for group in _joined(pairs, run):
-        box = group.bbox()
-        if db.Region(box.enlarged(1, 1)).interacting(wide).is_empty():
-            continue
-        # Only the pieces with a facing edge on a wide line's outline
-        local = outline.interacting(db.Region(box.enlarged(1, 1)))
-        beside = [p for p in pairs if p.bbox().touches(box)
-                  and any(not (db.Edges([e]) & local).is_empty() for e in (p.first, p.second))]
-        for gap in _joined(beside, run):
-            inside = gap.bbox()
-            across = min(p.distance() for p in beside if p.bbox().touches(inside))
-            centre = inside.center()
-            out.append(Run(centre.x / 1000, centre.y / 1000, _length(inside) / 1000, across / 1000))
-    return sorted(set(out), key=lambda r: (r.x, r.y))      # groups whose boxes touch share pieces
+    out = set()         # a gap is found again from each group whose box touches it
+    for along_y in (False, True):
+        same = [p for p in pairs if (p.first.dx() == 0) == along_y]
+        for group in _joined(same, run, along_y):
+            box = group.bbox()
+            near = db.Region(box.enlarged(1, 1))
+            if near.interacting(wide).is_empty():
+                continue
+            # Only the pieces with a facing edge on a wide line's outline
+            local = outline.interacting(near)
+            beside = [p for p in same if p.bbox().touches(box)
+                      and any(not (db.Edges([e]) & local).is_empty() for e in (p.first, p.second))]
+            for gap in _joined(beside, run, along_y):
+                inside = gap.bbox()
+                least = min(p.distance() for p in beside if p.bbox().touches(inside))
+                centre = inside.center()
+                out.add(Run(centre.x / 1000, centre.y / 1000, _length(inside, along_y) / 1000,
+                            least / 1000))
+    return sorted(out, key=lambda r: (r.x, r.y))
 
 
-def _length(box: db.Box) -> int:
-    return max(box.width(), box.height())
+def _length(box: db.Box, along_y: bool) -> int:
+    return box.height() if along_y else box.width()
 
 
-def _joined(pairs: list, run: int) -> list[db.Polygon]:
+def _joined(pairs: list, run: int, along_y: bool) -> list[db.Polygon]:
     """The pairs' gaps merged where they touch, those longer than `run`."""
     pieces = db.Region()
     for p in pairs:
         pieces.insert(p.polygon(0))
-    return [g for g in pieces.merged().each() if _length(g.bbox()) > run]
+    return [g for g in pieces.merged().each() if _length(g.bbox(), along_y) > run]
 
 
 def check(gds: Path, tech=None) -> list[str]:

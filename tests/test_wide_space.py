@@ -127,3 +127,12 @@ def test_narrow_lines_ending_on_a_wide_one_are_not_beside_it():
     # Two 0.16 um straps 0.18 um apart over 1.46 um, both joined to the rail: neither is wide, and
     # their gap ends on the rail
     assert runs(region(RAIL, (500, 540, 660, 2000), (840, 540, 1000, 2000)), *M1E) == []
+
+
+@pytest.mark.parametrize("leg, count", [(900, 0), (1010, 2)])
+def test_runs_along_x_and_y_are_measured_apart(leg, count):
+    # A narrow L 0.20 um inside a wide L (the rail and a wide bar up its left side)
+    found = runs(region(RAIL, (0, 0, 540, 3000), (740, 740, 740 + leg, 900), (740, 740, 900, 740 + leg)), *M1E)
+    print(found)
+    assert len(found) == count
+    assert all(r.run == pytest.approx(leg / 1000) and r.gap == pytest.approx(0.2) for r in found)
