@@ -28,13 +28,13 @@ RAIL = (0, 0, 3000, 540)
 
 
 def comb(teeth: int, bar: int) -> list[tuple]:
-    """The array's dummy before the fix: three 0.16 um straps from `teeth` joined by a 1.18 um bar
-    from `bar`, over the VSS rail."""
+    """A dummy over the VSS rail: three 0.16 um straps from `teeth` joined by a 1.18 um bar from
+    `bar`."""
     return [(0, teeth, 160, 1440), (510, teeth, 670, 1440), (1020, teeth, 1180, 1440),
             (0, bar, 1180, 1440)]
 
 
-def test_the_arrays_dummy_breaks_m1e():
+def test_joining_metal_0195_off_the_rail_breaks_m1e():
     found = runs(region(RAIL, *comb(720, 735)), *M1E)
     print(found)
     assert len(found) == 1
@@ -42,7 +42,7 @@ def test_the_arrays_dummy_breaks_m1e():
     assert found[0].y == pytest.approx((540 + 735) / 2000, abs=0.001)
 
 
-def test_the_mended_dummy_keeps_m1e():
+def test_joining_metal_022_off_the_rail_keeps_m1e():
     assert runs(region(RAIL, *comb(720, 760)), *M1E) == []
 
 
